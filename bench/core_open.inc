@@ -1,0 +1,77 @@
+* ============================================================================
+* core_open.inc   hold-phase core opened at the OTA outputs
+* ============================================================================
+
+* The core's four blocks are wired as in pirsh_core, with a series source
+* between each OTA output and everything it drives. Antiphase injection
+* opens the differential loop and in-phase injection the CM loop.
+* Summing and sense nodes have no DC path in hold. The transient benches
+* show them at vcm and at the output CM, so 1 Gohm resistors set them
+* there, and make no noise. The summing nodes follow only the differential
+* output, offset by the parameter vdiff, which sets the held differential
+* output level.
+
+.param vdiff=0
+
+.include circuit/pirsh_ota.sp
+.include circuit/pirsh_cmfb.sp
+.include circuit/pirsh_trim.sp
+.include circuit/pirsh_corebias.sp
+
+* supply, references and bias
+Vdd     vdd    0      {vdd}
+Vcmsrc  vcmsrc 0      {vdd/2}
+Rcm     vcmsrc vcm    1k
+Iref    vdd    ibias  10u
+Rref    vdd    ibias  10meg
+Cref    vdd    ibias  1p
+Xbias   vdd 0 ibias ib1 ib2 ib3  pirsh_bias
+
+* static hold phase
+Vphi1   phi1   0      0
+Vphi1b  phi1b  0      {vdd}
+Vphi1e  phi1e  0      0
+Vphi1eb phi1eb 0      {vdd}
+Vphi2   phi2   0      {vdd}
+Vphi2b  phi2b  0      0
+
+* mid-scale trim through 1 kohm
+Vhi     hi     0      {vdd}
+Rt5     hi     trim5  1k
+Rt4     0      trim4  1k
+Rt3     0      trim3  1k
+Rt2     0      trim2  1k
+Rt1     0      trim1  1k
+Rt0     0      trim0  1k
+
+* inputs at vcm through 100 ohm
+Rinp    vcm    inp    100
+Rinn    vcm    inn    100
+
+* core, opened at the OTA outputs
+Xota    vdd 0 sumn sump drvp drvn foldp foldn cmctl phi1 phi1b
++       ib1 vbpc vbnc vbn ib2 vabn  pirsh_ota
+Xcmfb   vdd 0 outp outn vcm cmctl ib1 vbnc phi1 phi1b phi2 phi2b  pirsh_cmfb
+Xtrim   vdd 0 foldp foldn ib3 trim5 trim4 trim3 trim2 trim1 trim0  pirsh_trim
+Xcbias  vdd 0 ib1 ib2 vbpc vbnc vbn vabn  pirsh_corebias
+
+* break
+Vbrp    outp   drvp   dc 0 ac 0
+Vbrn    outn   drvn   dc 0 ac 0
+Iinp    0      outp   dc 0 ac 0
+Iinn    0      outn   dc 0 ac 0
+
+* sampler in hold, SAR load
+Xsamp   vdd 0 inp inn vcm sump sumn outp outn phi1 phi1b phi1e phi1eb phi2 phi2b  pirsh_sampler
+XClp    outp   0      cap_cmim  w=51.6u  l=51.6u
+XCln    outn   0      cap_cmim  w=51.6u  l=51.6u
+
+* DC levels of the floating nodes
+Vdiff   dref   0      {vdiff}
+Edcp    dcp    vcm    vol='(v(outp)-v(outn)-v(dref))/2'
+Edcn    dcn    vcm    vol='(v(outn)-v(outp)+v(dref))/2'
+Rdcp    sump   dcp    1G  noisy=0
+Rdcn    sumn   dcn    1G  noisy=0
+Rsnp    outp   xcmfb.sense  1G  noisy=0
+Rsnn    outn   xcmfb.sense  1G  noisy=0
+

@@ -1,0 +1,23 @@
+* ============================================================================
+* pirsh_pins.inc   sources and loads at the macro's pins
+* ============================================================================
+
+.include circuit/pirsh.sp
+
+* references
+Vvcm    vcmsrc 0      {vdd/2}
+Rvcm    vcmsrc vcm    1k
+Iref    vdd    ibias  10u
+Rref    vdd    ibias  10meg
+Cref    vdd    ibias  1p
+
+* clock, high samples and low holds
+* The run starts in the sample phase, where the summing nodes have a DC path.
+Vclk    clksrc 0      pulse({vdd} 0 249.5n 1n 1n 249n 500n)
+Rclk    clksrc clk    200
+
+* SAR array stand-in
+XClp    outp   0      cap_cmim  w=51.6u  l=51.6u
+XCln    outn   0      cap_cmim  w=51.6u  l=51.6u
+
+Xdut    vdd 0 inp inn outp outn vcm ibias clk trim5 trim4 trim3 trim2 trim1 trim0  pirsh

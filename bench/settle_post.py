@@ -1,0 +1,47 @@
+# ============================================================================
+# settle_post.py   settling time of the held full-scale steps
+# ============================================================================
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from pirsh.records import held_samples
+from pirsh.settling import worst_settling
+from pirsh.waveform import crossings, read_wrdata, sample_at
+
+LEAD_IN = 8
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "settle.dat")
+    t = data["time"]
+    output = data["v(outp)"] - data["v(outn)"]
+    common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
+    edges, held = held_samples(t, data["v(clk)"], output, vdd / 2)
+    starts = crossings(t, data["v(xdut.phi2)"], vdd / 2, "rise")
+
+    # pair each measured hold end with the phi2 rise that began it
+    windows = []
+    for end in edges[LEAD_IN:]:
+        begun = starts[(starts < end) & (starts > end - 500e-9)]
+        if len(begun) != 1:
+            raise SystemExit(f"no single phi2 rise before the edge at {end * 1e6:.3f} us")
+        windows.append((begun[0], end))
+    if len(windows) < 2:
+        raise SystemExit(f"only {len(windows)} measured hold phases")
+
+    settle = worst_settling(t, output, windows)
+    first_common = sample_at(t, common, [windows[0][1]])[0]
+    print(f"settle_ns = {settle * 1e9:.2f}")
+    print(f"hold_ns = {min(end - start for start, end in windows) * 1e9:.2f}")
+    print(f"cm_error_mv = {abs(first_common) * 1e3:.3f}")
+    for start, end in windows:
+        value = sample_at(t, output, [end])[0]
+        print(f"hold {start * 1e6:.4f} us to {end * 1e6:.4f} us held {value:+.5f} V")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,40 @@
+pirsh THD with a near-Nyquist full-scale tone at one corner
+
+* ============================================================================
+* thd.sp   bin 31 of a 64-point coherent record at 2 MS/s
+* ============================================================================
+
+* supply
+Vdd     vdd    0      {vdd}
+
+.include bench/pirsh_pins.inc
+.include bench/op_aid.inc
+
+* mid-scale trim through 1 kohm
+Vhi     hi     0      {vdd}
+Rt5     hi     trim5  1k
+Rt4     0      trim4  1k
+Rt3     0      trim3  1k
+Rt2     0      trim2  1k
+Rt1     0      trim1  1k
+Rt0     0      trim0  1k
+
+* 1.8 V peak differential at 968.75 kHz
+Vinp    inps   0      sin({vdd/2} 0.9 968.75k)
+Vinn    inns   0      sin({vdd/2} -0.9 968.75k)
+Rinp    inps   inp    100
+Rinn    inns   inn    100
+
+* The numerical floor must sit well below -90 dBc, so reltol is tight and
+* the step is bounded.
+.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(clk) v(outp) v(outn) v(vcm)
+tran 0.1n 36.1u 0 1n
+wrdata thd.dat v(clk) v(outp) v(outn) v(vcm)
+.endc
+.end

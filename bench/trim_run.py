@@ -1,0 +1,129 @@
+# ============================================================================
+# trim_run.py   production trim of one mismatch sample in ngspice
+# ============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from pirsh.records import held_samples
+from pirsh.trim import TrimError, code_bits, trim
+from pirsh.waveform import read_wrdata
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 500e-9
+LEAD_IN = 8
+HOLDS_PER_CODE = 1
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+DECK = """pirsh trim session {name}
+.include {header}
+.include {netlist}
+{temperature}
+Vdd     vdd    0      {{vdd}}
+.include bench/pirsh_pins.inc
+.include bench/op_aid.inc
+
+* inputs shorted to vcm
+Rinp    vcmsrc inp    100
+Rinn    vcmsrc inn    100
+
+* trim codes in sequence through 1 kohm
+{trim}
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+save v(clk) v(outp) v(outn)
+tran 0.1n {stop} 0 10n
+wrdata {name}.dat v(clk) v(outp) v(outn)
+.endc
+.end
+"""
+
+
+class SimulatedTester:
+    """The tester's view of one part: offsets read from held samples."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = header
+        self.netlist = netlist
+        self.vdd = vdd
+        self.sessions = 0
+        self.code = None
+        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = [f"osdi {pdk / name}" for name in OSDI]
+        lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def trim_sources(self, codes):
+        """PWL sources that apply each code for HOLDS_PER_CODE periods after the lead-in."""
+        lines = []
+        for bit in range(6):
+            points = []
+            for index, code in enumerate(codes):
+                level = code_bits(code)[5 - bit] * self.vdd
+                start = 0 if index == 0 else (LEAD_IN + HOLDS_PER_CODE * index) * PERIOD + 50e-9
+                if index:
+                    points.append(f"{start - 1e-9:.4e} {previous:.4g}")
+                points.append(f"{start:.4e} {level:.4g}")
+                previous = level
+            lines.append(f"Vtrim{bit}  t{bit}  0  pwl({' '.join(points)})")
+            lines.append(f"Rtrim{bit}  t{bit}  trim{bit}  1k")
+        return "\n".join(lines)
+
+    def run(self, name, codes, temperature=None):
+        stop = (LEAD_IN + HOLDS_PER_CODE * len(codes)) * PERIOD + 100e-9
+        deck = DECK.format(name=name, header=self.header, netlist=self.netlist,
+                           temperature=f".temp {temperature}" if temperature is not None else "",
+                           trim=self.trim_sources(codes), stop=f"{stop:.4e}")
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
+                                capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0 or "rror" in result.stdout:
+            raise TrimError(f"session {name} failed in ngspice, see {name}.log")
+
+        data = read_wrdata(self.folder / f"{name}.dat")
+        output = data["v(outp)"] - data["v(outn)"]
+        edges, held = held_samples(data["time"], data["v(clk)"], output, self.vdd / 2)
+        readings = []
+        for index in range(len(codes)):
+            sample = LEAD_IN + HOLDS_PER_CODE * index + HOLDS_PER_CODE - 1
+            readings.append(float(held[sample]) if sample < len(held) else None)
+        return readings
+
+    def measure(self, codes):
+        self.sessions += 1
+        return self.run(f"session{self.sessions}", codes)
+
+    def write_code(self, code):
+        self.code = code
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    tester = SimulatedTester(folder, os.environ["SIGNOFF_HEADER"],
+                             os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+    result = trim(tester)
+    print(f"trim code {result.code}, candidates {result.candidates} "
+          f"read {result.readings[0] * 1e3:+.3f} and {result.readings[1] * 1e3:+.3f} mV, "
+          f"untrimmed {result.offset_zero * 1e3:+.3f} mV at code 0")
+
+    # drift with the code held
+    cold, = tester.run("cold", [tester.code], temperature=-20)
+    hot, = tester.run("hot", [tester.code], temperature=85)
+    if cold is None or hot is None:
+        raise TrimError("no held sample in a drift run")
+    print(f"offset_mv = {abs(result.measured) * 1e3:.4f}")
+    print(f"drift_mv = {abs(hot - cold) * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

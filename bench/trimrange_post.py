@@ -1,0 +1,35 @@
+# ============================================================================
+# trimrange_post.py   trim reach up and down from mid-scale
+# ============================================================================
+
+import os
+from pathlib import Path
+
+from pirsh.records import held_samples
+from pirsh.waveform import read_wrdata
+
+# held-sample index read for each code, the second hold of each segment
+READ = {32: 9, 63: 11, 0: 13}
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "trimrange.dat")
+    output = data["v(outp)"] - data["v(outn)"]
+    edges, held = held_samples(data["time"], data["v(clk)"], output, vdd / 2)
+    if len(held) <= max(READ.values()):
+        raise SystemExit(f"only {len(held)} held samples")
+
+    offset = {code: held[index] for code, index in READ.items()}
+    up = offset[63] - offset[32]
+    down = offset[0] - offset[32]
+    if up * down >= 0:
+        raise SystemExit(f"codes 63 and 0 move the offset the same way ({up:.4g}, {down:.4g} V)")
+    print(f"reach_up_mv = {abs(up) * 1e3:.3f}")
+    print(f"reach_down_mv = {abs(down) * 1e3:.3f}")
+    print(f"offset_mid_mv = {offset[32] * 1e3:.3f}")
+    print(f"step_mv = {abs(up - down) / 63 * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,107 @@
+* ============================================================================
+* pirsh_clkgen.sp   non-overlapping sample and hold phases
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Gates
+* ----------------------------------------------------------------------------
+
+.subckt pirsh_clkgen_inv in out vdd vss wn=1u wp=2.5u lenn=0.45u lenp=0.4u ngn=1 ngp=1
+XMn    out  in   vss  vss   sg13_hv_nmos  w={wn}  l={lenn}  ng={ngn}
+XMp    out  in   vdd  vdd   sg13_hv_pmos  w={wp}  l={lenp}  ng={ngp}
+.ends pirsh_clkgen_inv
+
+.subckt pirsh_clkgen_nor a b out vdd vss wn=2u wp=10u ngp=1
+XMna   out  a    vss  vss   sg13_hv_nmos  w={wn}  l=0.45u
+XMnb   out  b    vss  vss   sg13_hv_nmos  w={wn}  l=0.45u
+XMpa   mid  a    vdd  vdd   sg13_hv_pmos  w={wp}  l=0.4u   ng={ngp}
+XMpb   out  b    mid  vdd   sg13_hv_pmos  w={wp}  l=0.4u   ng={ngp}
+.ends pirsh_clkgen_nor
+
+* ----------------------------------------------------------------------------
+* Clock generator
+* ----------------------------------------------------------------------------
+
+.subckt pirsh_clkgen vdd vss clk phi1 phi1b phi1e phi1eb phi2 phi2b
+
+* input buffer
+Xin1   clk       clkn      vdd vss  pirsh_clkgen_inv  wn=2u    wp=5u
+Xin2   clkn      clkp      vdd vss  pirsh_clkgen_inv  wn=2u    wp=5u
+
+* The hold phase must outlast the rising clk edge by 1.5 ns at ff_cold, so the
+* clock into the hold gate is delayed by two long-channel stages.
+Xck1   clkp      clkd1     vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=2u  lenp=2u
+Xck2   clkd1     clkd      vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=2u  lenp=2u
+
+* cross-coupled phase gates
+Xsg    clkn      holdfb    early     vdd vss  pirsh_clkgen_nor  wn=2u  wp=10u
+Xhg    clkd      samplefb  hold      vdd vss  pirsh_clkgen_nor  wn=4u  wp=20u  ngp=2
+
+* ----------------------------------------------------------------------------
+* Early phase
+* ----------------------------------------------------------------------------
+
+* phi1e drivers, under 0.2 pF each
+Xe1    early     earlyn    vdd vss  pirsh_clkgen_inv  wn=2u    wp=5u
+Xe2    earlyn    phi1e     vdd vss  pirsh_clkgen_inv  wn=8u    wp=20u    ngp=2
+Xe3    early     earlyb1   vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u
+Xe4    earlyb1   earlyb2   vdd vss  pirsh_clkgen_inv  wn=2u    wp=5u
+Xe5    earlyb2   phi1eb    vdd vss  pirsh_clkgen_inv  wn=8u    wp=20u    ngp=2
+
+* ----------------------------------------------------------------------------
+* Sample phase
+* ----------------------------------------------------------------------------
+
+* An RC delay holds the falling edge of phi1 back from phi1e, because its
+* spread over the corners is smaller than that of a gate chain. The resistor is
+* rppd for its small temperature coefficient. Rising edges pass the gate below
+* without the delay.
+Xl1    early     late1     vdd vss  pirsh_clkgen_inv  wn=4u    wp=20u    ngp=2
+XRl    late1     lateslow  vss      rppd              w=0.5u   l=13u
+XCl    lateslow  vss                cap_cmim          w=16u    l=16u
+Xl2    lateslow  late      vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u
+Xsn    early     late      samplen   vdd vss  pirsh_clkgen_nor  wn=4u  wp=20u  ngp=2
+
+* phi1 drivers, 1.3 pF of NMOS switch gates and routing
+Xs1    samplen   sample1   vdd vss  pirsh_clkgen_inv  wn=2u    wp=5u
+Xs2    sample1   sample2   vdd vss  pirsh_clkgen_inv  wn=6u    wp=15u    ngp=2
+Xs3    sample2   phi1      vdd vss  pirsh_clkgen_inv  wn=24u   wp=60u    ngn=4  ngp=6
+
+* phi1b drivers, 3.5 pF of PMOS switch gates and routing
+* The input switch PMOS gates are 90 % of this load.
+Xs4    samplen   sampleb1  vdd vss  pirsh_clkgen_inv  wn=12u   wp=30u    ngn=2  ngp=3
+Xs5    sampleb1  phi1b     vdd vss  pirsh_clkgen_inv  wn=64u   wp=160u   ngn=8  ngp=16
+
+* feedback into the hold gate, delayed to set the gap
+Xf1    phi1      samplefb1 vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=3.5u  lenp=3.5u
+Xf2    samplefb1 samplefb  vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=3.5u  lenp=3.5u
+
+* ----------------------------------------------------------------------------
+* Hold phase
+* ----------------------------------------------------------------------------
+
+* phi2 drivers, 0.5 pF
+Xh1    hold      holdn     vdd vss  pirsh_clkgen_inv  wn=3u    wp=7.5u
+Xh2    holdn     phi2      vdd vss  pirsh_clkgen_inv  wn=12u   wp=30u    ngn=2  ngp=3
+
+* phi2b drivers, 1 pF
+Xh3    hold      holdb1    vdd vss  pirsh_clkgen_inv  wn=2u    wp=5u
+Xh4    holdb1    holdb2    vdd vss  pirsh_clkgen_inv  wn=6u    wp=15u    ngp=2
+Xh5    holdb2    phi2b     vdd vss  pirsh_clkgen_inv  wn=20u   wp=50u    ngn=2  ngp=5
+
+* feedback into the sample gate, taken from phi2b so that the PMOS switches
+* are off before phi1e rises
+Xg1    phi2b     holdfb1   vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=2.8u  lenp=2.8u
+Xg2    holdfb1   holdfb2   vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=2.8u  lenp=2.8u
+Xg3    holdfb2   holdfb    vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=2.8u  lenp=2.8u
+
+* wire loads, removed once drawn
+XCw1   early    vss  cparasitic  c=5f
+XCw2   samplen  vss  cparasitic  c=10f
+XCw3   hold     vss  cparasitic  c=10f
+XCw4   phi1     vss  cparasitic  c=40f
+XCw5   phi1b    vss  cparasitic  c=40f
+XCw6   phi2     vss  cparasitic  c=20f
+XCw7   phi2b    vss  cparasitic  c=20f
+
+.ends pirsh_clkgen

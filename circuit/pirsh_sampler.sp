@@ -1,0 +1,88 @@
+* ============================================================================
+* pirsh_sampler.sp   bottom-plate sampling switches and capacitors
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Input transmission gate
+* ----------------------------------------------------------------------------
+* Sized in ohms. Ron must vary by 8 ohm or less over 0.59 to 2.39 V at ss_cold
+* and 2.97 V, where it peaks at mid-rail. The PMOS is four times the NMOS
+* width because its body effect is the larger.
+
+.subckt pirsh_tg a b on onb vdd vss
+XMn    a  on   b  vss   sg13_hv_nmos  w=200u  l=0.45u  ng=20
+* well at vdd keeps the drain junction reverse-biased in hold
+XMp    a  onb  b  vdd   sg13_hv_pmos  w=800u  l=0.4u   ng=80
+.ends pirsh_tg
+
+* ----------------------------------------------------------------------------
+* Sampler
+* ----------------------------------------------------------------------------
+
+.subckt pirsh_sampler vdd vss inp inn vcm sump sumn outp outn
++ phi1 phi1b phi1e phi1eb phi2 phi2b
+
+* input switches onto the Cs bottom plates
+Xinp    inp    bottomp  phi1  phi1b  vdd  vss  pirsh_tg
+Xinn    inn    bottomn  phi1  phi1b  vdd  vss  pirsh_tg
+
+* sampling capacitors, 4 x 1 pF units, top plate on the summing node
+XCsp    sump   bottomp  cap_cmim  w=25.8u  l=25.8u  m=4
+XCsn    sumn   bottomn  cap_cmim  w=25.8u  l=25.8u  m=4
+
+* feedback capacitors, 4 x 1 pF units
+XCfp    sump   platep   cap_cmim  w=25.8u  l=25.8u  m=4
+XCfn    sumn   platen   cap_cmim  w=25.8u  l=25.8u  m=4
+
+* summing nodes to vcm on phi1e
+* Small on purpose because their charge sets the sampled offset. At vcm the
+* NMOS carries the current and Ron is about 200 ohm at ss_cold.
+XMen1   sump   phi1e    vcm     vss  sg13_hv_nmos  w=20u   l=0.45u  ng=2
+XMep1   sump   phi1eb   vcm     vdd  sg13_hv_pmos  w=40u   l=0.4u   ng=4
+XMen2   sumn   phi1e    vcm     vss  sg13_hv_nmos  w=20u   l=0.45u  ng=2
+XMep2   sumn   phi1eb   vcm     vdd  sg13_hv_pmos  w=40u   l=0.4u   ng=4
+
+* Cf output plates to vcm on phi1
+XMrn1   platep phi1     vcm     vss  sg13_hv_nmos  w=20u   l=0.45u  ng=2
+XMrp1   platep phi1b    vcm     vdd  sg13_hv_pmos  w=40u   l=0.4u   ng=4
+XMrn2   platen phi1     vcm     vss  sg13_hv_nmos  w=20u   l=0.45u  ng=2
+XMrp2   platen phi1b    vcm     vdd  sg13_hv_pmos  w=40u   l=0.4u   ng=4
+
+* output short on phi1
+XMon    outp   phi1     outn    vss  sg13_hv_nmos  w=20u   l=0.45u  ng=2
+XMop    outp   phi1b    outn    vdd  sg13_hv_pmos  w=40u   l=0.4u   ng=4
+
+* bottom-plate short on phi2
+* Starts with 0.9 V on each side, so the PMOS is wide enough to conduct at
+* either end of the swing.
+XMbn    bottomp phi2    bottomn vss  sg13_hv_nmos  w=40u   l=0.45u  ng=4
+XMbp    bottomp phi2b   bottomn vdd  sg13_hv_pmos  w=80u   l=0.4u   ng=8
+
+* Cf output plates to the outputs on phi2
+* Inside the hold loop, under 100 ohm over the output swing at ss_cold.
+XMfn1   platep phi2     outp    vss  sg13_hv_nmos  w=40u   l=0.45u  ng=4
+XMfp1   platep phi2b    outp    vdd  sg13_hv_pmos  w=160u  l=0.4u   ng=16
+XMfn2   platen phi2     outn    vss  sg13_hv_nmos  w=40u   l=0.45u  ng=4
+XMfp2   platen phi2b    outn    vdd  sg13_hv_pmos  w=160u  l=0.4u   ng=16
+
+* wire loads, removed once drawn
+* The cmim bottom plate is taken at 3 % of 4 pF to substrate.
+XCwbp   bottomp vss  cparasitic  c=120f
+XCwbn   bottomn vss  cparasitic  c=120f
+XCwpp   platep  vss  cparasitic  c=120f
+XCwpn   platen  vss  cparasitic  c=120f
+XCwsp   sump    vss  cparasitic  c=20f
+XCwsn   sumn    vss  cparasitic  c=20f
+XCwip   inp     vss  cparasitic  c=40f
+XCwin   inn     vss  cparasitic  c=40f
+XCwop   outp    vss  cparasitic  c=30f
+XCwon   outn    vss  cparasitic  c=30f
+XCwvc   vcm     vss  cparasitic  c=40f
+XCw1    phi1    vss  cparasitic  c=60f
+XCw1b   phi1b   vss  cparasitic  c=60f
+XCw1e   phi1e   vss  cparasitic  c=20f
+XCw1eb  phi1eb  vss  cparasitic  c=20f
+XCw2    phi2    vss  cparasitic  c=30f
+XCw2b   phi2b   vss  cparasitic  c=30f
+
+.ends pirsh_sampler

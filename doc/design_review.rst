@@ -1,0 +1,133 @@
+=============================
+pirsh design review findings
+=============================
+
+1. Review
+=========
+
+The plan was reviewed before any design work by reviewers who had only the
+specification and the plan. The table below lists each fault they could show
+with a concrete case, how the plan was changed, and the test or run that now
+covers it. A second reading of the plan against the specification added
+finding 13. No limit of the specification was eased by any fix.
+
+2. Findings
+===========
+
+The findings are listed with their severity, the fix and the covering run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A rise of the output CM raised the sensed level, raised the sink
+       current and, through the inverting class-AB stage, pushed the outputs
+       further up. The outputs latched to a rail within 0.2 us.
+     - serious
+     - The sense node drives a CM error amplifier whose diode-loaded output
+       falls as the output CM rises, which gives the loop its one inversion.
+     - Row cm_loop_sign (stb low-frequency phase), row pm_cmfb, bench startup.
+   * - 2
+     - With Cr a quarter of Ccm the CM converged by 0.8 a period, so the CM
+       needed 11 to 12 us from power-up and the records began with 0.2 to
+       0.5 V of CM error.
+     - serious
+     - Cr = Ccm. Every transient bench has a lead-in of 8 periods and prints
+       the CM error at its first measured sample.
+     - Rows cm_error_function, cm_error_thd, cm_error_settle and startup.
+   * - 3
+     - A passive SC CMFB passed the DAC's CM current to the output one to
+       one, a 14 to 23 mV CM shift.
+     - serious
+     - The CM error amplifier divides the error. The DAC's total current is
+       constant with code, and the folding sinks copy a cascoded replica of
+       identical fingers.
+     - Bench startup at codes 0, 32 and 63 prints the settled CM of each.
+   * - 4
+     - A 50 ohm input TG is not flat at ss_cold and 2.97 V, where Ron at
+       mid-rail is 1.65 to 2.5 times Ron at the ends, for HD3 of -75 to
+       -78 dBc.
+     - serious
+     - The TG is specified in ohms, with Ron varying by 8 ohm or less from
+       0.59 to 2.39 V at ss_cold. The clock drivers take the larger gates.
+     - Row ron_flatness (bench ron at ss_cold), row thd.
+   * - 5
+     - The output had 35 mV of headroom beyond the 0.55 V region at 2.97 V,
+       and the pins allowed vcm 30 mV off vdd/2.
+     - serious
+     - vcm within 10 mV of vdd/2, CM error within 5 mV, and the OTA keeps
+       its gain within 6 dB at 0.50 V from the rails.
+     - Rows gain_drop_055 and gain_drop_050 (bench swing). The thd run at
+       ss_cold with vcm 10 mV high is not run yet and is listed as pending.
+   * - 6
+     - With a fixed unit current, gm1 rises 15 to 21 % at ff_cold, so the
+       trim reach fell below 15 mV.
+     - serious
+     - 0.7 mV step at tt, 21.7 mV over 31 steps, unit current tracking gm1.
+     - Rows trim_reach_up and trim_reach_down. The unit current does not
+       track gm1 yet, which is listed as pending.
+   * - 7
+     - CI needed about 400 CPU-minutes, mostly for a trim search of ten
+       transients a sample.
+     - serious
+     - The trim reads every bit weight in one transient and confirms in a
+       second. No single run may exceed 15 minutes.
+     - The timed CI run, with the cost of each bench in the README.
+   * - 8
+     - Each side slews at I_tail/(2 Cc), 16.7 V/us, so 0.9 V took 54 to
+       71 ns.
+     - minor
+     - Tail current of 150 uA.
+     - Row settle at ss_hot.
+   * - 9
+     - The path from clk falling to phi2 rising takes about 16 ns, and the
+       origin of the settling time had two readings.
+     - minor
+     - Clock path budgeted at 16 ns, settling timed from phi2 crossing half
+       of vdd.
+     - Row hold_delay (bench clkgen), row settle.
+   * - 10
+     - A gain 6 dB down at 0.55 V from the rails gives HD3 of -83 to
+       -85 dBc.
+     - minor
+     - Gain within 3 dB of mid-rail at 0.55 V from the rails.
+     - Row gain_drop_055, row thd at the slow corners.
+   * - 11
+     - The drift stretch row came to about 2.1 mV from the DAC alone with a
+       fixed unit current.
+     - minor
+     - Unit current tracking gm1.
+     - Row drift of the trim bench. Not met by design yet, listed as
+       pending with finding 6.
+   * - 12
+     - trim_reach_up spans 31 steps, not 32.
+     - minor
+     - The step is sized for 31 steps.
+     - Bench trimrange.
+   * - 13
+     - A PMOS well of the input TG tied to the input forward-biases its
+       drain junction in hold. At 2.97 V and a -1.8 V sample, inp is
+       0.585 V while the bottom plate goes to 1.485 V, so the junction
+       conducts, moves the OTA input CM and injects into the substrate.
+     - serious
+     - Every PMOS well in the sampler is tied to vdd, so the junction stays
+       reverse-biased for any input in range.
+     - Schematic of pirsh_sampler. A four-terminal model cannot show the
+       parasitic PNP, so no simulation covers it.
+
+3. Found sound
+==============
+
+The reviewers found these sound: the sign and gain of the charge transfer,
+the OTA input CM held at vcm whatever the input CM, the bottom-plate
+sequence, a feedback factor near 0.47, the tail and input-pair headroom at
+ss_cold, the hold-loop phase margin estimate, the sampled-noise estimate,
+charge injection made signal-independent, recovery from an overrange input,
+the separation of the harmonics of bin 31 in a 64-point record, and the hand
+over to the SAR at the rising edge of clk.

@@ -1,0 +1,65 @@
+=======================
+pirsh design failures
+=======================
+
+Each failure met while the first circuit was brought up at the typical
+corner is listed with its cause and its fix. All were found in schematic
+simulations with ``signoff sim``.
+
+1. Hold loop with positive feedback
+===================================
+
+The first operating point of the hold phase had both outputs at a rail. The
+input device whose drain is on foldp had its gate on inn, and with the
+folded cascode and the inverting output stage that made outp follow inn, so
+the capacitive feedback was positive. The device on foldp now takes inp.
+The stb bench prints the low-frequency phase of each loop, which shows the
+sign.
+
+2. CM error spread over corners
+===============================
+
+The static CM error was -5 to +7 mV over the corners. The folding sinks were
+drawn with 10.3 um fingers and their replica with one 5 um finger, so the
+narrow-width effect moved their ratio with corner and temperature. The sinks,
+the controlled sinks, the replica and the error amplifier's diodes now use
+identical 5 um fingers, and the mirror into the replica is cascoded. The
+static CM error is now -0.6 to -2.9 mV.
+
+3. Static bench lost to leakage
+===============================
+
+With 1 Tohm resistors setting the summing and sense nodes in the static
+hold bench, the off-state leakage of the CMFB switches at 85 C moved the
+sense node by 270 mV. The resistors are now 1 Gohm. The summing nodes follow
+only the differential output through a controlled source, so their CM cannot
+drag the input pair off and latch the bench's DC solution.
+
+4. Operating point of the whole macro
+=====================================
+
+The first transient of the whole macro did not find an operating point. In
+the hold phase the summing nodes have no DC path, the CMFB sense node never
+has one, and the clock generator's cross-coupled gates defeat gmin and
+source stepping. The benches now start in the sample phase, tie the sense
+node to the outputs through bench switches that open 1 ns into the run, and
+set node hints for the clock generator's latches.
+
+5. Noise peaking of the cascode compensation
+============================================
+
+With all of Cc from each output to the NMOS cascode source, the output noise
+of the first stage reached the output unfiltered up to about 300 MHz, with a
+peak near 150 MHz, for 237 uV at 27 C. Doubling Cc did not change that band.
+Cc is now split between the NMOS and the PMOS cascode sources, which gives
+190 uV at 27 C and raises the hold-loop margin from 83 to 86 degrees. The
+noise row is still missed.
+
+6. Clock-generator lead spread
+==============================
+
+A chain of long-channel inverters set the early lead of phi1e to 2.1 ns at
+ff_cold and 4.0 ns at ss_hot, beyond the 4 ns limit. The lead now comes from
+an RC delay on rppd and cap_cmim, driven hard enough that the RC dominates.
+An rhigh resistor was tried first and gave 4.04 ns at ss_cold, because its
+negative temperature coefficient raises its value in the cold.

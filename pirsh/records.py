@@ -1,0 +1,56 @@
+# ============================================================================
+# records.py   held samples and figures from transient records
+# ============================================================================
+
+import numpy as np
+
+from pirsh.waveform import crossings, sample_at
+
+
+def held_samples(t, clock, signal, threshold):
+    """Edges where the clock rises through threshold, and the signal there.
+
+    The hold phase ends at the rising clk edge, so this reads each held
+    sample at the instant the SAR takes it.
+    """
+    edges = crossings(t, clock, threshold, "rise")
+    edges = edges[edges > t[0]]
+    if len(edges) == 0:
+        raise ValueError("no rising clock edge in the record")
+    return edges, sample_at(t, signal, edges)
+
+
+def worst_error(measured, expected):
+    """Largest magnitude of measured minus expected, element by element."""
+    measured = np.asarray(measured, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if measured.shape != expected.shape or measured.size == 0:
+        raise ValueError(f"cannot compare {measured.shape} values with {expected.shape}")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(expected))):
+        raise ValueError("a value is not finite")
+    return float(np.max(np.abs(measured - expected)))
+
+
+def ready_time(times, errors, band, start):
+    """Time from start until every later error stays within +-band.
+
+    The answer is the time of the first sample of the final run of samples
+    inside the band. A record whose last sample is outside, or that has no
+    sample after start, is not ready and raises.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.shape != errors.shape or times.ndim != 1:
+        raise ValueError("times and errors must be 1-D of equal length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise ValueError("a time or error is not finite")
+    after = times >= start
+    times, errors = times[after], errors[after]
+    if len(times) == 0:
+        raise ValueError("no sample after the start time")
+    outside = np.nonzero(np.abs(errors) > band)[0]
+    if len(outside) == 0:
+        return float(times[0] - start)
+    if outside[-1] == len(times) - 1:
+        raise ValueError(f"last sample is still outside +-{band:g} ({errors[-1]:g})")
+    return float(times[outside[-1] + 1] - start)

@@ -1,0 +1,58 @@
+# ============================================================================
+# spectrum.py   coherent THD of a sampled record
+# ============================================================================
+
+import operator
+
+import numpy as np
+
+
+def fold_bin(bin_index, points):
+    """Bin of the first Nyquist zone that bin_index aliases to in an N-point record."""
+    folded = bin_index % points
+    return points - folded if folded > points // 2 else folded
+
+
+def thd_dbc(samples, tone_bin, harmonics=9):
+    """THD in dBc of a coherently sampled record, with no window.
+
+    Harmonics 2 to harmonics are folded into the first Nyquist zone and their
+    powers summed. Where two harmonics fold onto the same bin, that bin is
+    counted once, because its power cannot be split between them. A harmonic
+    on bin N/2 is counted at its sampled power, which depends on its phase.
+    A harmonic that folds onto DC or onto the fundamental raises ValueError.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 8:
+        raise ValueError(f"record must be 1-D with at least 8 points, got shape {samples.shape}")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("record contains a non-finite value")
+    points = len(samples)
+    tone_bin = operator.index(tone_bin)
+    if not 1 <= tone_bin < points / 2:
+        raise ValueError(f"tone bin {tone_bin} outside 1..{(points - 1) // 2} for {points} points")
+    if operator.index(harmonics) < 2:
+        raise ValueError(f"harmonics must be at least 2, got {harmonics}")
+
+    # harmonic bins
+    folded = {order: fold_bin(order * tone_bin, points) for order in range(2, harmonics + 1)}
+    for order, bin_index in folded.items():
+        if bin_index == 0:
+            raise ValueError(f"harmonic {order} folds onto DC")
+    for order, bin_index in folded.items():
+        if bin_index == tone_bin:
+            raise ValueError(f"harmonic {order} folds onto the fundamental (bin {tone_bin})")
+    bins = set(folded.values())
+
+    # one-sided power
+    spectrum = np.fft.rfft(samples - samples.mean())
+    power = np.abs(spectrum) ** 2
+    power[1:(points + 1) // 2] *= 2
+
+    p_harmonics = sum(power[b] for b in bins)
+    p_fundamental = power[tone_bin]
+    if p_fundamental == 0:
+        raise ValueError(f"no power at the tone bin {tone_bin}")
+    if p_harmonics == 0:
+        return float("-inf")
+    return float(10 * np.log10(p_harmonics / p_fundamental))

@@ -1,0 +1,63 @@
+# ============================================================================
+# test_records.py   held samples, worst error and ready time
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from pirsh.records import held_samples, ready_time, worst_error
+
+
+def square_clock(t, period=500e-9, high=3.3):
+    return np.where((t % period) < period / 2, high, 0.0)
+
+
+def test_held_samples_read_at_rising_edges():
+    t = np.linspace(0, 2.1e-6, 21001)
+    clock = square_clock(t - 1e-9)
+    signal = 1e6 * t
+    edges, values = held_samples(t, clock, signal, 1.65)
+    assert np.allclose(edges, [0.001e-6, 0.501e-6, 1.001e-6, 1.501e-6, 2.001e-6], atol=2e-10)
+    assert np.allclose(values, 1e6 * edges)
+
+
+def test_held_samples_needs_an_edge():
+    t = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        held_samples(t, np.zeros_like(t), t, 1.65)
+
+
+def test_worst_error_either_order():
+    measured = [1.0, 2.0, 3.0]
+    assert worst_error(measured, [1.0, 2.5, 3.1]) == pytest.approx(0.5)
+    assert worst_error([1.0, 2.5, 3.1], measured) == pytest.approx(0.5)
+    assert worst_error([0.0, -0.004], [0.002, 0.0]) == pytest.approx(0.004)
+    assert worst_error([-0.004, 0.0], [0.0, 0.002]) == pytest.approx(0.004)
+
+
+def test_worst_error_garbled():
+    with pytest.raises(ValueError):
+        worst_error([1.0], [1.0, 2.0])
+    with pytest.raises(ValueError):
+        worst_error([], [])
+    with pytest.raises(ValueError):
+        worst_error([np.nan], [0.0])
+
+
+def test_ready_time_known_answer():
+    times = np.arange(10) * 0.5e-6
+    errors = np.array([0.5, 0.2, 0.08, 0.003, 0.006, 0.004, 0.002, 0.001, 0.0, 0.0])
+    # 0.006 at 2.0 us is the last excursion beyond 5 mV
+    assert ready_time(times, errors, 0.005, 0.25e-6) == pytest.approx(2.5e-6 - 0.25e-6)
+    assert ready_time(times, -errors, 0.005, 0.25e-6) == pytest.approx(2.25e-6)
+
+
+def test_ready_time_at_once_and_never():
+    times = np.arange(4) * 1.0
+    assert ready_time(times, [0.0, 0.0, 0.0, 0.0], 0.005, 1.0) == 0.0
+    with pytest.raises(ValueError):
+        ready_time(times, [0.0, 0.0, 0.0, 0.01], 0.005, 0.0)
+    with pytest.raises(ValueError):
+        ready_time(times, [0.0, 0.0, 0.0, 0.0], 0.005, 5.0)
+    with pytest.raises(ValueError):
+        ready_time(times, [0.0, np.nan, 0.0, 0.0], 0.005, 0.0)

@@ -1,0 +1,135 @@
+# ============================================================================
+# test_spectrum.py   THD against records of known content
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from pirsh.spectrum import fold_bin, thd_dbc
+
+POINTS    = 64
+TONE_BIN  = 31
+AMPLITUDE = 0.8
+
+
+def record(harmonics=(), phase=0.3, offset=0.6):
+    """Sine at TONE_BIN plus harmonics given as (order, amplitude relative to the tone)."""
+    n = np.arange(POINTS)
+    x = offset + AMPLITUDE * np.sin(2 * np.pi * TONE_BIN * n / POINTS + phase)
+    for order, relative in harmonics:
+        angle = 2 * np.pi * order * TONE_BIN * n / POINTS + 1.1 * order
+        x += relative * AMPLITUDE * np.sin(angle)
+    return x
+
+
+def tone_with(tone, order, level_dbc, phase=0.0):
+    """Unit sine at bin tone plus one cosine harmonic."""
+    n = np.arange(POINTS)
+    fundamental = np.sin(2 * np.pi * tone * n / POINTS)
+    harmonic = 10 ** (level_dbc / 20) * np.cos(2 * np.pi * order * tone * n / POINTS + phase)
+    return fundamental + harmonic
+
+
+# ----------------------------------------------------------------------------
+# known answers
+# ----------------------------------------------------------------------------
+
+def test_third_harmonic():
+    assert thd_dbc(record([(3, 1e-4)]), TONE_BIN) == pytest.approx(-80.0, abs=0.01)
+
+
+def test_second_harmonic():
+    assert thd_dbc(record([(2, 1e-3)]), TONE_BIN) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_two_harmonics_add_in_power():
+    x = record([(2, 1e-3), (3, 10 ** (-66 / 20))])
+    assert thd_dbc(x, TONE_BIN) == pytest.approx(10 * np.log10(1e-6 + 10 ** -6.6), abs=0.01)
+
+
+def test_harmonics_up_to_the_limit():
+    x = record([(order, 1e-4) for order in range(2, 11)])
+    assert thd_dbc(x, TONE_BIN) == pytest.approx(-80 + 10 * np.log10(8), abs=0.01)
+    assert thd_dbc(x, TONE_BIN, harmonics=3) == pytest.approx(-80 + 10 * np.log10(2), abs=0.01)
+
+
+def test_double_amplitude_adds_6db():
+    single = thd_dbc(record([(3, 3e-4)]), TONE_BIN)
+    double = thd_dbc(record([(3, 6e-4)]), TONE_BIN)
+    assert double - single == pytest.approx(6.02, abs=0.01)
+
+
+def test_inverted_harmonic_same_thd():
+    upright = thd_dbc(record([(2, 1e-3)]), TONE_BIN)
+    assert thd_dbc(record([(2, -1e-3)]), TONE_BIN) == pytest.approx(upright, abs=1e-9)
+
+
+def test_fundamental_phase_no_effect():
+    reference = thd_dbc(record([(3, 2e-4)], phase=0.0), TONE_BIN)
+    for phase in (0.7, 2.0, np.pi):
+        result = thd_dbc(record([(3, 2e-4)], phase=phase), TONE_BIN)
+        assert result == pytest.approx(reference, abs=1e-6)
+
+
+def test_dc_offset_no_effect():
+    assert thd_dbc(record([(2, 1e-3)], offset=0.0), TONE_BIN) == pytest.approx(-60.0, abs=0.01)
+    assert thd_dbc(record([(2, 1e-3)], offset=0.9), TONE_BIN) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_pure_tone_far_below():
+    assert thd_dbc(record(), TONE_BIN) < -200
+
+
+# ----------------------------------------------------------------------------
+# folding
+# ----------------------------------------------------------------------------
+
+def test_fold_bin():
+    assert [fold_bin(order * 31, 64) for order in range(2, 10)] == [2, 29, 4, 27, 6, 25, 8, 23]
+    assert fold_bin(32, 64) == 32
+    assert fold_bin(33, 64) == 31
+
+
+def test_shared_bin_counted_once():
+    # Tone at bin 4: HD7 (28) and HD9 (36) both land on bin 28.
+    assert thd_dbc(tone_with(4, 7, -60), 4) == pytest.approx(-60.0, abs=0.01)
+
+
+def test_harmonic_at_nyquist():
+    # Tone at bin 4: HD8 lands on bin 32, where the sampled power follows the phase.
+    assert thd_dbc(tone_with(4, 8, -60, np.pi / 4), 4) == pytest.approx(-60.0, abs=0.01)
+    assert thd_dbc(tone_with(4, 8, -60), 4) == pytest.approx(-60 + 10 * np.log10(2), abs=0.01)
+
+
+# ----------------------------------------------------------------------------
+# garbled input
+# ----------------------------------------------------------------------------
+
+def test_nan_raises():
+    x = record([(3, 1e-4)])
+    x[17] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        thd_dbc(x, TONE_BIN)
+
+
+def test_short_record_raises():
+    with pytest.raises(ValueError, match="at least 8"):
+        thd_dbc(np.sin(2 * np.pi * np.arange(7) * 2 / 7), 2)
+    with pytest.raises(ValueError, match="at least 8"):
+        thd_dbc([], 1)
+
+
+@pytest.mark.parametrize("tone", [0, 32, 33, -1, 64])
+def test_tone_bin_out_of_range_raises(tone):
+    with pytest.raises(ValueError, match="tone bin"):
+        thd_dbc(record(), tone)
+
+
+def test_harmonic_on_dc_raises():
+    with pytest.raises(ValueError, match="harmonic 8 folds onto DC"):
+        thd_dbc(tone_with(8, 2, -60), 8)
+
+
+def test_harmonic_on_fundamental_raises():
+    with pytest.raises(ValueError, match="harmonic 7 folds onto the fundamental"):
+        thd_dbc(tone_with(8, 2, -60), 8, harmonics=7)
