@@ -31,19 +31,19 @@ set wr_vecnames
 option numdgt=10
 save v(clk) v(outp) v(outn) v(vcm) v(vdd)
 * code 0
-tran 0.1n 11u 0 5n
+tran 0.1n 11u 0 10n
 wrdata startup_0.dat v(clk) v(outp) v(outn) v(vcm) v(vdd)
 
 * code 32
 alterparam high=1
 reset
-tran 0.1n 11u 0 5n
+tran 0.1n 11u 0 10n
 wrdata startup_32.dat v(clk) v(outp) v(outn) v(vcm) v(vdd)
 
 * code 63
 alterparam low=1
 reset
-tran 0.1n 11u 0 5n
+tran 0.1n 11u 0 10n
 wrdata startup_63.dat v(clk) v(outp) v(outn) v(vcm) v(vdd)
 .endc
 .end

@@ -25,16 +25,16 @@ Vinn    inns   0      sin({vdd/2} -0.9 968.75k)
 Rinp    inps   inp    100
 Rinn    inns   inn    100
 
-* The numerical floor must sit well below -90 dBc, so reltol is tight and
-* the step is bounded.
-.option method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
+* A run at reltol 1e-5 gave the same harmonics within 0.1 dB, with the
+* non-harmonic bins at a median of -155 dBc against -133 dBc here.
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(clk) v(outp) v(outn) v(vcm)
-tran 0.1n 36.1u 0 1n
+tran 0.1n 36.1u 0 2n
 wrdata thd.dat v(clk) v(outp) v(outn) v(vcm)
 .endc
 .end

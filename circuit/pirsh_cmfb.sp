@@ -4,17 +4,19 @@
 
 .subckt pirsh_cmfb vdd vss outp outn vcm cmctl vbp vbnc phi1 phi1b phi2 phi2b
 
-* sense capacitors
+* sense capacitors, 0.4 pF each
 XCsp    outp   sense  cap_cmim  w=16u  l=16u
 XCsn    outn   sense  cap_cmim  w=16u  l=16u
 
-* refresh capacitors
-* They share charge with the sense capacitors in phi1, while the outputs
-* are reset, so the hold phase sees no common-mode kick from the refresh.
+* refresh capacitors, equal to the sense capacitors
+* Cr = Ccm halves the CM error every period. They share charge with the
+* sense capacitors in phi1, while the outputs are reset, so the hold phase
+* sees no common-mode kick from the refresh.
 XCrp    rtp    rbp    cap_cmim  w=16u  l=16u
 XCrn    rtn    rbn    cap_cmim  w=16u  l=16u
 
 * refresh switches, phi2 to vcm
+* Minimum size, because their charge injection sets part of the CM error.
 XMr1n   rtp    phi2   vcm    vss    sg13_hv_nmos  w=0.5u  l=0.45u
 XMr1p   rtp    phi2b  vcm    vdd    sg13_hv_pmos  w=0.5u  l=0.4u
 XMr2n   rbp    phi2   vcm    vss    sg13_hv_nmos  w=0.5u  l=0.45u
@@ -35,6 +37,7 @@ XMs4n   rbn    phi1   sense  vss    sg13_hv_nmos  w=0.5u  l=0.45u
 XMs4p   rbn    phi1b  sense  vdd    sg13_hv_pmos  w=0.5u  l=0.4u
 
 * CM error amplifier
+* 20 uA tail, with a weak-inversion pair for the most gm per current.
 * The sense side drives a diode, so cmctl falls as the output CM rises.
 * That is the one inversion that makes the loop negative. The diode load
 * keeps the amplifier's pole far beyond the CM loop crossover.

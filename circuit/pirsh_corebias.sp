@@ -31,7 +31,10 @@ XMbc0   vbnc   ib1    vdd    vdd    sg13_hv_pmos  w=10u   l=1u
 XMbc1   vbnc   vbnc   vss    vss    sg13_hv_nmos  w=1u    l=2u
 
 * PMOS cascode bias
-XMpc0   vbpc   vbn    vss    vss    sg13_hv_nmos  w=5u    l=1u
+* The sink copies the class-AB NMOS diode, not vbn. Taken from vbn it closed
+* a loop through the cascoded sink replica that held every bias at zero
+* after a supply ramp at ss_cold.
+XMpc0   vbpc   nst    vss    vss    sg13_hv_nmos  w=2.22u l=0.5u
 XMpc1   vbpc   vbpc   vdd    vdd    sg13_hv_pmos  w=1u    l=1u
 
 .ends pirsh_corebias

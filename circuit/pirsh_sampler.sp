@@ -5,14 +5,27 @@
 * ----------------------------------------------------------------------------
 * Input transmission gate
 * ----------------------------------------------------------------------------
-* Sized in ohms. Ron must vary by 8 ohm or less over 0.59 to 2.39 V at ss_cold
-* and 2.97 V, where it peaks at mid-rail. The PMOS is four times the NMOS
-* width because its body effect is the larger.
+* The PMOS well follows the input while the gate samples and is held at vdd
+* at all other times, so the PMOS conducts from the bottom of the swing and
+* its channel charge hardly changes with the input level. With the well at
+* vdd the PMOS turned on only above about 1.3 V, and the step in its channel
+* charge, drawn through the source resistance, gave -72 dBc of HD3.
+* The well goes to vdd as phi1 falls, before phi2 moves the bottom plate, so
+* its junctions stay reverse-biased through the hold phase.
 
 .subckt pirsh_tg a b on onb vdd vss
-XMn    a  on   b  vss   sg13_hv_nmos  w=200u  l=0.45u  ng=20
-* well at vdd keeps the drain junction reverse-biased in hold
-XMp    a  onb  b  vdd   sg13_hv_pmos  w=800u  l=0.4u   ng=80
+XMn    a     on   b     vss   sg13_hv_nmos  w=100u  l=0.45u  ng=10
+XMp    a     onb  b     well  sg13_hv_pmos  w=400u  l=0.4u   ng=40
+
+* well switches
+XMwn   well  on   a     vss   sg13_hv_nmos  w=4u    l=0.45u
+XMwp   well  onb  a     vdd   sg13_hv_pmos  w=8u    l=0.4u
+XMwh   well  on   vdd   vdd   sg13_hv_pmos  w=8u    l=0.4u
+
+* well to substrate junction, estimated until drawn
+* About 600 um2 of well, taken as 130 fF at zero bias. The kit's n+ diode of
+* the same zero-bias capacitance stands in for the well diode.
+XDwell vss   well  dantenna  w=12u  l=12u
 .ends pirsh_tg
 
 * ----------------------------------------------------------------------------

@@ -9,7 +9,8 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. The table below lists each fault they could show
 with a concrete case, how the plan was changed, and the test or run that now
 covers it. A second reading of the plan against the specification added
-finding 13. No limit of the specification was eased by any fix.
+finding 13, and the first simulations of the whole macro added finding 14.
+No limit of the specification was eased by any fix.
 
 2. Findings
 ===========
@@ -116,10 +117,24 @@ The findings are listed with their severity, the fix and the covering run.
        0.585 V while the bottom plate goes to 1.485 V, so the junction
        conducts, moves the OTA input CM and injects into the substrate.
      - serious
-     - Every PMOS well in the sampler is tied to vdd, so the junction stays
-       reverse-biased for any input in range.
+     - The input TG's PMOS well follows the input only while phi1 samples,
+       when its junctions sit at the input level, and is held at vdd from
+       the fall of phi1, before phi2 moves the bottom plate. Every other
+       PMOS well of the sampler is at vdd.
      - Schematic of pirsh_sampler. A four-terminal model cannot show the
        parasitic PNP, so no simulation covers it.
+   * - 14
+     - The 100 ohm source resistance carries the current of the input TG's
+       channel charge. With the PMOS well at vdd, the PMOS turned on only
+       above about 1.3 V, so the input capacitance stepped by 1.5 pF inside
+       the swing. The even part of that step gave HD3 of -73 dBc at tt and
+       a THD of -71.3 dBc at ss_hot, against the -72 dBc limit.
+     - serious
+     - The PMOS well follows the input during phi1 (finding 13), which
+       removes the body effect, and the TG shrinks to 100 um NMOS and
+       400 um PMOS. The even part of the input capacitance falls from 1.6 to
+       0.5 pF at ss_cold, and Ron varies by 3.2 ohm there.
+     - Row thd at every corner, row ron_flatness.
 
 3. Found sound
 ==============

@@ -63,3 +63,35 @@ ff_cold and 4.0 ns at ss_hot, beyond the 4 ns limit. The lead now comes from
 an RC delay on rppd and cap_cmim, driven hard enough that the RC dominates.
 An rhigh resistor was tried first and gave 4.04 ns at ss_cold, because its
 negative temperature coefficient raises its value in the cold.
+
+7. THD limited by the source resistance
+=======================================
+
+The first THD runs gave -72.4 dBc at tt and -71.3 dBc at ss_hot, almost all
+of it HD3. A tone of 93.75 kHz gave -90.5 dBc, and a source resistance of
+1 ohm instead of 100 ohm gave -90.2 dBc at the full tone, so the error was
+the source resistance times a nonlinear input capacitance. The input TG's
+PMOS, with its well at vdd, turned on only above about 1.3 V, and its
+channel charge made a 1.5 pF step in the input capacitance. The PMOS well
+now follows the input during phi1 and returns to vdd as phi1 falls, and the
+TG is half its former width.
+
+8. Operating point lost with the KLU solver
+===========================================
+
+KLU made the transients about a quarter faster, but it needed a 1 Tohm shunt
+on every node to find an operating point at all, and even then the operating
+point failed in 6 of the 16 function and settle runs of the first whole
+sign-off run. The default solver finds every operating point by dynamic gmin
+stepping, so the benches use it again.
+
+9. Bias locked at zero after a supply ramp
+==========================================
+
+At ss_cold the start-up bench ended with the output CM 0.4 to 1.25 V above
+vcm, and the folding nodes at vdd. The PMOS cascode bias was made by a sink
+mirrored from vbn, and vbn itself came through a PMOS cascode biased by that
+voltage, so the loop had a stable state with no current in it. The sink of
+the PMOS cascode bias now copies the class-AB NMOS diode, whose current comes
+straight from a branch current, and the start-up bench settles at ss_cold
+within 3.5 us of the ramp.
