@@ -28,10 +28,17 @@ Rinn    inns   inn    100
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) i(vdd)
+save v(vdd) i(vdd) v(outp) v(outn) v(vcm)
 tran 0.1n 9u 0 2n
-meas tran supply_a avg i(vdd) from=4u to=9u
+meas tran supply_a avg i(vdd) from=4u to=9u > /dev/null
 let power_mw = -supply_a * v(vdd)[0] * 1e3
 echo "power_mw = $&power_mw"
+
+* output CM at the first held sample after the lead-in
+meas tran held_p find v(outp) at=4.5u > /dev/null
+meas tran held_n find v(outn) at=4.5u > /dev/null
+meas tran held_cm find v(vcm) at=4.5u > /dev/null
+let cm_error_mv = abs((held_p + held_n) / 2 - held_cm) * 1e3
+echo "cm_error_mv = $&cm_error_mv"
 .endc
 .end

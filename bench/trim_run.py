@@ -38,9 +38,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk) v(outp) v(outn)
+save v(clk) v(outp) v(outn) v(vcm)
 tran 0.1n {stop} 0 10n
-wrdata {name}.dat v(clk) v(outp) v(outn)
+wrdata {name}.dat v(clk) v(outp) v(outn) v(vcm)
 .endc
 .end
 """
@@ -56,6 +56,7 @@ class SimulatedTester:
         self.vdd = vdd
         self.sessions = 0
         self.code = None
+        self.first_common = None
         pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
         lines = [f"osdi {pdk / name}" for name in OSDI]
         lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
@@ -93,6 +94,10 @@ class SimulatedTester:
         data = read_wrdata(self.folder / f"{name}.dat")
         output = data["v(outp)"] - data["v(outn)"]
         edges, held = held_samples(data["time"], data["v(clk)"], output, self.vdd / 2)
+        if self.first_common is None:
+            common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
+            _, held_common = held_samples(data["time"], data["v(clk)"], common, self.vdd / 2)
+            self.first_common = float(held_common[LEAD_IN])
         readings = []
         for index in range(len(codes)):
             sample = LEAD_IN + HOLDS_PER_CODE * index + HOLDS_PER_CODE - 1
@@ -123,6 +128,7 @@ def main():
         raise TrimError("no held sample in a drift run")
     print(f"offset_mv = {abs(result.measured) * 1e3:.4f}")
     print(f"drift_mv = {abs(hot - cold) * 1e3:.4f}")
+    print(f"cm_error_mv = {abs(tester.first_common) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

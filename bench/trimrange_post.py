@@ -9,6 +9,7 @@ from pirsh.records import held_samples
 from pirsh.waveform import read_wrdata
 
 # held-sample index read for each code, the second hold of each segment
+LEAD_IN = 8
 READ = {32: 9, 63: 11, 0: 13}
 
 
@@ -16,7 +17,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "trimrange.dat")
     output = data["v(outp)"] - data["v(outn)"]
+    common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
     edges, held = held_samples(data["time"], data["v(clk)"], output, vdd / 2)
+    _, held_common = held_samples(data["time"], data["v(clk)"], common, vdd / 2)
     if len(held) <= max(READ.values()):
         raise SystemExit(f"only {len(held)} held samples")
 
@@ -29,6 +32,7 @@ def main():
     print(f"reach_down_mv = {abs(down) * 1e3:.3f}")
     print(f"offset_mid_mv = {offset[32] * 1e3:.3f}")
     print(f"step_mv = {abs(up - down) / 63 * 1e3:.4f}")
+    print(f"cm_error_mv = {abs(held_common[LEAD_IN]) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

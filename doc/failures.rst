@@ -95,3 +95,13 @@ voltage, so the loop had a stable state with no current in it. The sink of
 the PMOS cascode bias now copies the class-AB NMOS diode, whose current comes
 straight from a branch current, and the start-up bench settles at ss_cold
 within 3.5 us of the ramp.
+
+10. CM error under mismatch
+===========================
+
+Without mismatch the held output CM sits 0.6 to 2.9 mV from vcm at every
+corner. The first trim sample with mismatch held it 7.9 mV low, beyond the
+5 mV of the CM budget. The mismatch of the tail, the loads and the folding
+sinks leaves a CM current error that the diode-loaded error amplifier can
+only divide by its transconductance of about 370 uS. This is not fixed yet
+and stands in the open list.
