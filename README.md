@@ -72,7 +72,9 @@ both stand in `signoff/pending` with the other parts not built yet.
 Corners are tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C), ss_cold (2.97 V,
 -20 C) and ff_cold (3.63 V, -20 C). Offset, drift and the trim rows use 20
 fixed-seed mismatch samples at tt. Three rows of CM error (trim range, power
-and trim) were added after this run, and the CI run holds them too.
+and trim) were added after this run. The trim row is missed under mismatch
+(7.9 mV in the first sample, in a trial run of that sample alone) and stands
+in `signoff/pending` with its reason.
 
 ## Use
 
