@@ -20,11 +20,12 @@ XMan1   nst    nst    vss    vss    sg13_hv_nmos  w=2.22u l=0.5u
 
 * sink bias
 * Both mirrors are cascoded so that the sink copies the PMOS load current
-* at the loads' own Vds. The CM loop then has only mismatch left to null.
-XMbn0   bnp    ib1    vdd    vdd    sg13_hv_pmos  w=10u   l=1u
-XMbn3   vbn    vbpc   bnp    vdd    sg13_hv_pmos  w=5u    l=0.5u
-XMbn2   vbn    vbnc   bnx    vss    sg13_hv_nmos  w=2.5u  l=0.5u
-XMbn1   bnx    vbn    vss    vss    sg13_hv_nmos  w=5u    l=1u
+* at the loads' own Vds. The replica is four sink fingers at 40 uA, because
+* its mismatch moves both sinks at once and so lands wholly on the CM.
+XMbn0   bnp    ib1    vdd    vdd    sg13_hv_pmos  w=40u   l=1u    ng=4
+XMbn3   vbn    vbpc   bnp    vdd    sg13_hv_pmos  w=20u   l=0.5u  ng=4
+XMbn2   vbn    vbnc   bnx    vss    sg13_hv_nmos  w=10u   l=0.5u  ng=4
+XMbn1   bnx    vbn    vss    vss    sg13_hv_nmos  w=20u   l=1u    ng=4
 
 * NMOS cascode bias
 XMbc0   vbnc   ib1    vdd    vdd    sg13_hv_pmos  w=10u   l=1u

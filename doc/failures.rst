@@ -103,5 +103,9 @@ Without mismatch the held output CM sits 0.6 to 2.9 mV from vcm at every
 corner. The first trim sample with mismatch held it 7.9 mV low, beyond the
 5 mV of the CM budget. The mismatch of the tail, the loads and the folding
 sinks leaves a CM current error that the diode-loaded error amplifier can
-only divide by its transconductance of about 370 uS. This is not fixed yet
-and stands in the open list.
+only divide by its transconductance of about 370 uS. The sink replica was a
+single 5 um finger, and its mismatch moves both folding sinks at once, so it
+is now four fingers at 40 uA. That took the spread of the static CM error
+over 20 samples from 8.3 to 5.7 mV sigma in the stb bench. The rest comes
+mostly from the error amplifier's small diodes, and the CM row under
+mismatch stays in the open list.
