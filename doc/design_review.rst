@@ -9,7 +9,8 @@ The plan was reviewed before any design work by reviewers who had only the
 specification and the plan. The table below lists each fault they could show
 with a concrete case, how the plan was changed, and the test or run that now
 covers it. A second reading of the plan against the specification added
-finding 13, and the first simulations of the whole macro added finding 14.
+finding 13, and the first simulations of the whole macro added findings 14
+and 15.
 No limit of the specification was eased by any fix.
 
 2. Findings
@@ -135,6 +136,16 @@ The findings are listed with their severity, the fix and the covering run.
        400 um PMOS. The even part of the input capacitance falls from 1.6 to
        0.5 pF at ss_cold, and Ron varies by 3.2 ohm there.
      - Row thd at every corner, row ron_flatness.
+   * - 15
+     - The CM budget of 5 mV holds without mismatch (0.6 to 2.9 mV), but
+       under mismatch the CM current error of the sink replica, the CM
+       amplifier's diodes and the controlled sinks is divided only by the
+       amplifier's transconductance of about 370 uS. Over 20 samples the
+       held CM was up to 14.9 mV from vcm.
+     - serious
+     - The sink replica is four fingers. A CM error amplifier with DC gain
+       is still needed, and the case stands open.
+     - Row cm_error_trim, 20 mismatch samples at tt.
 
 3. Found sound
 ==============

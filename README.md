@@ -26,36 +26,40 @@ clock generator makes the sample, early and hold phases.
 ## Results
 
 The table below is signoff's specification table (`spec/table.md`) from the
-whole `signoff run signoff/pirsh.toml` of 2026-12-20 at 18:01, on the
-schematics with estimated wire loads. No block is drawn yet, so no figure
-comes from an extracted layout, and no figure comes from the model, which is
-not built yet. The noise row is an estimate from .noise in the static hold
-phase plus the sampled kT/C of the capacitor values, because ngspice has no
-periodic noise analysis. The rows below the stretch rows are the project's
-own rows for the cases of the design review. The run ended with
-SIGNOFF OPEN: the noise row is missed and the model row is not measured, and
-both stand in `signoff/pending` with the other parts not built yet.
+CI run of commit 7e2439e on 2026-12-20 at 19:14, `.ci/run` in a fresh clone,
+on the schematics with estimated wire loads. No block is drawn yet, so no
+figure comes from an extracted layout, and no figure comes from the model,
+which is not built yet. The noise row is an estimate from .noise in the
+static hold phase plus the sampled kT/C of the capacitor values, because
+ngspice has no periodic noise analysis. The rows below the stretch rows are
+the project's own rows for the cases of the design review. The run ended
+with SIGNOFF OPEN: the noise row and the CM error under mismatch are missed,
+the model row is not measured, and all three stand in `signoff/pending` with
+the parts not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -86.09 | dBc | ss_cold | -98.31 | -86.09 | met on the schematic |
+| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -86.1 | dBc | ss_cold | -98.39 | -86.1 | met on the schematic |
 | settling of a full-scale step to 0.025 % of the step, relative to the final held value, from the start of the hold phase | at most 200 | 97.6 | ns | ss_hot | 68.18 | 97.6 | met on the schematic |
 | phase margin of the differential loop in the hold phase, 4 pF load per side | at least 60 | 85.76 | deg | ss_hot | 85.76 | 86.26 | met on the schematic |
-| phase margin of the common-mode feedback loop in the hold phase | at least 55 | 66.54 | deg | ff_cold | 66.54 | 70.96 | met on the schematic |
-| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3263 | mV | tt sample 18 | 0.0306 | 0.3263 | met on the schematic |
+| phase margin of the common-mode feedback loop in the hold phase | at least 55 | 67.79 | deg | ff_cold | 67.79 | 71.94 | met on the schematic |
+| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3047 | mV | tt sample 5 | 0.0172 | 0.3047 | met on the schematic |
 | output offset change from trim code 32 to code 63 | at least 15 | 18.783 | mV | ff_cold | 18.783 | 23.507 | met on the schematic |
 | output offset change from trim code 32 to code 0, as a magnitude | at least 15 | 19.388 | mV | ff_cold | 19.388 | 24.265 | met on the schematic |
 | differential output noise in rms, estimate from .noise plus sampled kT/C, 85 C | at most 150 | 217.59 | uV | ff_cold temp=85 | 210.08 | 217.59 | missed on the schematic |
-| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.3645 | mW | tt | 2.3645 | 2.3645 | met on the schematic |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.4152 | mV | tt | 0.4152 | 0.4152 | met on the schematic |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.4354 | mV | ss_hot | 0.3685 | 0.4354 | met on the schematic |
+| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.4654 | mW | tt | 2.4654 | 2.4654 | met on the schematic |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.4151 | mV | tt | 0.4151 | 0.4151 | met on the schematic |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.4354 | mV | ss_hot | 0.3687 | 0.4354 | met on the schematic |
 | time from the supply ramp reaching 90 % until every held output common mode stays within 5 mV of vcm | at most 10 | 3.6 | us | ff_cold | 3.1 | 3.6 | met on the schematic |
 | magnitude of model THD minus transistor THD on the same 64-point record | at most 3 |  | dB |  |  |  | not measured |
-| THD at the typical corner | at most -80 | -95.95 | dBc | tt | -95.95 | -95.95 | met on the schematic (stretch) |
-| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 1.8992 | mV | tt sample 7 | 0.0209 | 1.8992 | met on the schematic (stretch) |
-| output CM error at the first measured sample after the lead-in | at most 5 | 2.596 | mV | ss_cold | 0.592 | 2.596 | met on the schematic |
-| output CM error at the first sample of the THD record | at most 5 | 2.562 | mV | ss_cold | 0.537 | 2.562 | met on the schematic |
-| output CM error at the first measured full-scale hold | at most 5 | 2.584 | mV | ss_cold | 0.569 | 2.584 | met on the schematic |
+| THD at the typical corner | at most -80 | -96.03 | dBc | tt | -96.03 | -96.03 | met on the schematic (stretch) |
+| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 1.8944 | mV | tt sample 7 | 0.0015 | 1.8944 | met on the schematic (stretch) |
+| output CM error at the first measured sample after the lead-in | at most 5 | 2.597 | mV | ss_cold | 0.593 | 2.597 | met on the schematic |
+| output CM error at the first sample of the THD record | at most 5 | 2.563 | mV | ss_cold | 0.537 | 2.563 | met on the schematic |
+| output CM error at the first measured full-scale hold | at most 5 | 2.585 | mV | ss_cold | 0.569 | 2.585 | met on the schematic |
+| output CM error at the first held sample of the trim-range run | at most 5 | 2.533 | mV | ss_cold | 0.52 | 2.533 | met on the schematic |
+| output CM error at the first held sample of the power run | at most 5 | 1.576 | mV | tt | 1.576 | 1.576 | met on the schematic |
+| output CM error at the first held sample of each part's first trim session | at most 5 | 14.885 | mV | tt sample 17 | 0.566 | 14.885 | missed on the schematic |
 | low-frequency phase of the CM loop gain, near 0 for negative feedback | at least -45, at most 45 | -1.22 | deg | ss_hot | -1.22 | -0.95 | met on the schematic |
 | low-frequency phase of the differential loop gain, near 0 for negative feedback | at least -45, at most 45 | -16.03 | deg | ss_hot | -16.03 | -14.31 | met on the schematic |
 | OTA DC gain loss from mid-rail to 0.55 V from either rail | at most 3 | 1.9652 | dB | ss_hot | 1.2203 | 1.9652 | met on the schematic |
@@ -71,10 +75,7 @@ both stand in `signoff/pending` with the other parts not built yet.
 
 Corners are tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C), ss_cold (2.97 V,
 -20 C) and ff_cold (3.63 V, -20 C). Offset, drift and the trim rows use 20
-fixed-seed mismatch samples at tt. Three rows of CM error (trim range, power
-and trim) were added after this run. The trim row is missed under mismatch
-(7.9 mV in the first sample, in a trial run of that sample alone) and stands
-in `signoff/pending` with its reason.
+fixed-seed mismatch samples at tt.
 
 ## Use
 
@@ -107,19 +108,19 @@ pytest from PyPI, make from Debian) and runs `make check`.
 
 ## Cost of the benches
 
-The cost of each bench was read from the run folders of the same whole run,
+The cost of each bench was read from the run folders of the same CI run,
 with all eight cores busy, so a bench alone runs somewhat faster.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| thd | 4 corners | 9.1 min | 31.6 min |
-| trim | 20 samples at tt | 4.4 min | 81.3 min |
-| startup | 4 corners, 3 codes each | 7.5 min | 25.3 min |
-| settle | 4 corners | 2.3 min | 8.0 min |
-| function | 4 corners | 1.9 min | 6.5 min |
-| trimrange | 4 corners | 1.6 min | 5.6 min |
-| power | tt | 1.7 min | 1.7 min |
-| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 0.5 min | 3.9 min |
+| thd | 4 corners | 10.6 min | 36.2 min |
+| trim | 20 samples at tt | 5.2 min | 92.8 min |
+| startup | 4 corners, 3 codes each | 7.8 min | 24.5 min |
+| settle | 4 corners | 2.2 min | 8.1 min |
+| trimrange | 4 corners | 2.2 min | 7.9 min |
+| function | 4 corners | 1.9 min | 7.2 min |
+| power | tt | 1.9 min | 1.9 min |
+| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 0.3 min | 3.0 min |
 
-The whole run took 24.5 minutes on 8 cores (163 CPU-minutes), and the Python
-tests take under a second.
+The whole CI run took 27.3 minutes on 8 cores (180 CPU-minutes), and the
+Python tests take under a second.
