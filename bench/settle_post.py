@@ -5,22 +5,18 @@
 import os
 from pathlib import Path
 
-import numpy as np
-
-from pirsh.records import held_samples
+from pirsh.records import held_record
 from pirsh.settling import worst_settling
-from pirsh.waveform import crossings, read_wrdata, sample_at
+from pirsh.waveform import crossings, sample_at
 
 LEAD_IN = 8
 
-
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "settle.dat")
+    data, edges, held, held_common = held_record(
+        Path(os.environ["SIGNOFF_DIR"]) / "settle.dat", vdd)
     t = data["time"]
     output = data["v(outp)"] - data["v(outn)"]
-    common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
-    edges, held = held_samples(t, data["v(clk)"], output, vdd / 2)
     starts = crossings(t, data["v(xdut.phi2)"], vdd / 2, "rise")
 
     # pair each measured hold end with the phi2 rise that began it
@@ -34,14 +30,11 @@ def main():
         raise SystemExit(f"only {len(windows)} measured hold phases")
 
     settle = worst_settling(t, output, windows)
-    first_common = sample_at(t, common, [windows[0][1]])[0]
     print(f"settle_ns = {settle * 1e9:.2f}")
     print(f"hold_ns = {min(end - start for start, end in windows) * 1e9:.2f}")
-    print(f"cm_error_mv = {abs(first_common) * 1e3:.3f}")
-    for start, end in windows:
-        value = sample_at(t, output, [end])[0]
+    print(f"cm_error_mv = {abs(held_common[LEAD_IN]) * 1e3:.3f}")
+    for (start, end), value in zip(windows, held[LEAD_IN:]):
         print(f"hold {start * 1e6:.4f} us to {end * 1e6:.4f} us held {value:+.5f} V")
-
 
 if __name__ == "__main__":
     main()

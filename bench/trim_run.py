@@ -7,9 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pirsh.records import held_samples
+from pirsh.records import held_record
 from pirsh.trim import TrimError, code_bits, trim
-from pirsh.waveform import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 500e-9
@@ -91,12 +90,8 @@ class SimulatedTester:
         if result.returncode != 0 or "rror" in result.stdout:
             raise TrimError(f"session {name} failed in ngspice, see {name}.log")
 
-        data = read_wrdata(self.folder / f"{name}.dat")
-        output = data["v(outp)"] - data["v(outn)"]
-        edges, held = held_samples(data["time"], data["v(clk)"], output, self.vdd / 2)
+        _, _, held, held_common = held_record(self.folder / f"{name}.dat", self.vdd)
         if self.first_common is None:
-            common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
-            _, held_common = held_samples(data["time"], data["v(clk)"], common, self.vdd / 2)
             self.first_common = float(held_common[LEAD_IN])
         readings = []
         for index in range(len(codes)):

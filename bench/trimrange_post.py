@@ -5,21 +5,18 @@
 import os
 from pathlib import Path
 
-from pirsh.records import held_samples
-from pirsh.waveform import read_wrdata
+from pirsh.records import held_record
+
+LEAD_IN = 8
 
 # held-sample index read for each code, the second hold of each segment
-LEAD_IN = 8
 READ = {32: 9, 63: 11, 0: 13}
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data = read_wrdata(Path(os.environ["SIGNOFF_DIR"]) / "trimrange.dat")
-    output = data["v(outp)"] - data["v(outn)"]
-    common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
-    edges, held = held_samples(data["time"], data["v(clk)"], output, vdd / 2)
-    _, held_common = held_samples(data["time"], data["v(clk)"], common, vdd / 2)
+    _, _, held, held_common = held_record(
+        Path(os.environ["SIGNOFF_DIR"]) / "trimrange.dat", vdd)
     if len(held) <= max(READ.values()):
         raise SystemExit(f"only {len(held)} held samples")
 

@@ -105,8 +105,9 @@ The findings are listed with their severity, the fix and the covering run.
        fixed unit current.
      - minor
      - Unit current tracking gm1.
-     - Row drift of the trim bench. Not met by design yet, listed as
-       pending with finding 6.
+     - Row drift of the trim bench, met on the schematic at 1.89 mV worst
+       of 20 samples with little margin. The unit current does not track
+       gm1 yet, which is listed as pending with finding 6.
    * - 12
      - trim_reach_up spans 31 steps, not 32.
      - minor

@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from pirsh.waveform import crossings, sample_at
+from pirsh.waveform import crossings, read_wrdata, sample_at
 
 
 def held_samples(t, clock, signal, threshold):
@@ -18,6 +18,27 @@ def held_samples(t, clock, signal, threshold):
     if len(edges) == 0:
         raise ValueError("no rising clock edge in the record")
     return edges, sample_at(t, signal, edges)
+
+
+RECORD_VECTORS = ("v(clk)", "v(outp)", "v(outn)", "v(vcm)")
+
+
+def held_record(path, vdd):
+    """Held differential and CM samples of a macro record written by wrdata.
+
+    The record holds at least RECORD_VECTORS. Returns all its vectors,
+    the rising clk edges, the held differential output and the held output
+    CM error against vcm, each read at those edges.
+    """
+    data = read_wrdata(path)
+    missing = [name for name in RECORD_VECTORS if name not in data]
+    if missing:
+        raise ValueError(f"{path}: vectors {missing} missing from the record")
+    t, clock = data["time"], data["v(clk)"]
+    output = data["v(outp)"] - data["v(outn)"]
+    common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
+    edges, held = held_samples(t, clock, output, vdd / 2)
+    return data, edges, held, sample_at(t, common, edges)
 
 
 def worst_error(measured, expected):

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from pirsh.records import held_samples, ready_time, worst_error
+from pirsh.records import held_record, held_samples, ready_time, worst_error
 
 
 def square_clock(t, period=500e-9, high=3.3):
@@ -61,3 +61,35 @@ def test_ready_time_at_once_and_never():
         ready_time(times, [0.0, 0.0, 0.0, 0.0], 0.005, 5.0)
     with pytest.raises(ValueError):
         ready_time(times, [0.0, np.nan, 0.0, 0.0], 0.005, 0.0)
+
+
+def write_record(path, t, columns):
+    names = ["time", *columns]
+    rows = [" ".join(f"{value:.12e}" for value in row)
+            for row in zip(t, *columns.values())]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_held_record_splits_differential_and_common(tmp_path):
+    t = np.linspace(0, 1.1e-6, 11001)
+    clock = square_clock(t - 1e-9)
+    differential = 1e6 * t
+    common = -2e3 * t
+    vcm = np.full_like(t, 1.65)
+    path = tmp_path / "record.dat"
+    write_record(path, t, {"v(clk)": clock,
+                           "v(outp)": vcm + common + differential / 2,
+                           "v(outn)": vcm + common - differential / 2,
+                           "v(vcm)": vcm})
+    _, edges, held, held_common = held_record(path, 3.3)
+    assert np.allclose(edges, [0.001e-6, 0.501e-6, 1.001e-6], atol=2e-10)
+    assert np.allclose(held, 1e6 * edges, atol=1e-9)
+    assert np.allclose(held_common, -2e3 * edges, atol=1e-9)
+
+
+def test_held_record_needs_vcm(tmp_path):
+    t = np.linspace(0, 1e-6, 101)
+    path = tmp_path / "record.dat"
+    write_record(path, t, {"v(clk)": square_clock(t), "v(outp)": t, "v(outn)": t})
+    with pytest.raises(ValueError):
+        held_record(path, 3.3)
