@@ -2,9 +2,9 @@
 * core_open.inc   hold-phase core opened at the OTA outputs
 * ============================================================================
 
-* The core's four blocks are wired as in pirsh_core, with a series source
-* between each OTA output and everything it drives. Antiphase injection
-* opens the differential loop and in-phase injection the CM loop.
+* A series source sits between each core output and everything it drives,
+* the CMFB's sense inputs among them. Antiphase injection opens the
+* differential loop and in-phase injection the CM loop.
 * Summing and sense nodes have no DC path in hold. The transient benches
 * show them at vcm and at the output CM, so 1 Gohm resistors set them
 * there, and make no noise. The summing nodes follow only the differential
@@ -12,11 +12,6 @@
 * output level.
 
 .param vdiff=0
-
-.include circuit/pirsh_ota.sp
-.include circuit/pirsh_cmfb.sp
-.include circuit/pirsh_trim.sp
-.include circuit/pirsh_corebias.sp
 
 * supply, references and bias
 Vdd     vdd    0      {vdd}
@@ -48,12 +43,9 @@ Rt0     0      trim0  1k
 Rinp    vcm    inp    100
 Rinn    vcm    inn    100
 
-* core, opened at the OTA outputs
-Xota    vdd 0 sumn sump drvp drvn foldp foldn cmctl phi1 phi1b
-+       ib1 vbpc vbnc vbn ib2 vabn  pirsh_ota
-Xcmfb   vdd 0 outp outn vcm cmctl ib1 vbnc phi1 phi1b phi2 phi2b  pirsh_cmfb
-Xtrim   vdd 0 foldp foldn ib3 trim5 trim4 trim3 trim2 trim1 trim0  pirsh_trim
-Xcbias  vdd 0 ib1 ib2 vbpc vbnc vbn vabn  pirsh_corebias
+* core, opened at its outputs
+Xcore   vdd 0 sump sumn drvp drvn outp outn vcm ib1 ib2 ib3
++       phi1 phi1b phi2 phi2b trim5 trim4 trim3 trim2 trim1 trim0  pirsh_core
 
 * break
 Vbrp    outp   drvp   dc 0 ac 0
@@ -72,6 +64,6 @@ Edcp    dcp    vcm    vol='(v(outp)-v(outn)-v(dref))/2'
 Edcn    dcn    vcm    vol='(v(outn)-v(outp)+v(dref))/2'
 Rdcp    sump   dcp    1G  noisy=0
 Rdcn    sumn   dcn    1G  noisy=0
-Rsnp    outp   xcmfb.sense  1G  noisy=0
-Rsnn    outn   xcmfb.sense  1G  noisy=0
+Rsnp    outp   xcore.xcmfb.sense  1G  noisy=0
+Rsnn    outn   xcore.xcmfb.sense  1G  noisy=0
 

@@ -2,11 +2,11 @@
 * pirsh_cmfb.sp   switched-capacitor CMFB with CM error amplifier
 * ============================================================================
 
-.subckt pirsh_cmfb vdd vss outp outn vcm cmctl vbp vbnc phi1 phi1b phi2 phi2b
+.subckt pirsh_cmfb vdd vss senp senn vcm tail vbp vbn phi1 phi1b phi2 phi2b
 
 * sense capacitors, 0.4 pF each
-XCsp    outp   sense  cap_cmim  w=16u  l=16u
-XCsn    outn   sense  cap_cmim  w=16u  l=16u
+XCsp    senp   sense  cap_cmim  w=16u  l=16u
+XCsn    senn   sense  cap_cmim  w=16u  l=16u
 
 * refresh capacitors, equal to the sense capacitors
 * Cr = Ccm halves the CM error every period. They share charge with the
@@ -27,34 +27,43 @@ XMr4n   rbn    phi2   vcm    vss    sg13_hv_nmos  w=0.5u  l=0.45u
 XMr4p   rbn    phi2b  vcm    vdd    sg13_hv_pmos  w=0.5u  l=0.4u
 
 * sharing switches, phi1 to the outputs and sense node
-XMs1n   rtp    phi1   outp   vss    sg13_hv_nmos  w=0.5u  l=0.45u
-XMs1p   rtp    phi1b  outp   vdd    sg13_hv_pmos  w=0.5u  l=0.4u
+XMs1n   rtp    phi1   senp   vss    sg13_hv_nmos  w=0.5u  l=0.45u
+XMs1p   rtp    phi1b  senp   vdd    sg13_hv_pmos  w=0.5u  l=0.4u
 XMs2n   rbp    phi1   sense  vss    sg13_hv_nmos  w=0.5u  l=0.45u
 XMs2p   rbp    phi1b  sense  vdd    sg13_hv_pmos  w=0.5u  l=0.4u
-XMs3n   rtn    phi1   outn   vss    sg13_hv_nmos  w=0.5u  l=0.45u
-XMs3p   rtn    phi1b  outn   vdd    sg13_hv_pmos  w=0.5u  l=0.4u
+XMs3n   rtn    phi1   senn   vss    sg13_hv_nmos  w=0.5u  l=0.45u
+XMs3p   rtn    phi1b  senn   vdd    sg13_hv_pmos  w=0.5u  l=0.4u
 XMs4n   rbn    phi1   sense  vss    sg13_hv_nmos  w=0.5u  l=0.45u
 XMs4p   rbn    phi1b  sense  vdd    sg13_hv_pmos  w=0.5u  l=0.4u
 
-* CM error amplifier
-* 20 uA tail, with a weak-inversion pair for the most gm per current.
-* The sense side drives a diode, so cmctl falls as the output CM rises.
-* That is the one inversion that makes the loop negative. The diode load
-* keeps the amplifier's pole far beyond the CM loop crossover.
-XMet    etail  vbp    vdd    vdd    sg13_hv_pmos  w=20u  l=1u  ng=2
-XMer    eref   vcm    etail  etail  sg13_hv_pmos  w=40u  l=1u  ng=4
-XMes    cmctl  sense  etail  etail  sg13_hv_pmos  w=40u  l=1u  ng=4
+* fast CM path
+* A diode-loaded pair mirrors the sensed CM error into part of the OTA tail
+* current. It sets the CM loop bandwidth and has little DC gain.
+XMft    ftail  vbn    vss    vss    sg13_hv_nmos  w=3.75u l=4u
+XMfs    fdio   sense  ftail  vss    sg13_hv_nmos  w=10u   l=1u
+XMfr    fref   vcm    ftail  vss    sg13_hv_nmos  w=10u   l=1u
+XMfd    fdio   fdio   vdd    vdd    sg13_hv_pmos  w=2u    l=0.5u
+XMfl    fref   fref   vdd    vdd    sg13_hv_pmos  w=2u    l=0.5u
+XMfo    tail   fdio   vdd    vdd    sg13_hv_pmos  w=24u   l=0.5u  ng=12
 
-* cascoded diode loads
-* The lower devices sit at the folding-node voltage, as the controlled
-* sinks do, so the sinks copy the diode current without a Vds error.
-XMdrc   eref   vbnc   edr    vss    sg13_hv_nmos  w=2.5u l=0.5u
-XMdr    edr    eref   vss    vss    sg13_hv_nmos  w=5u   l=1u
-XMdsc   cmctl  vbnc   eds    vss    sg13_hv_nmos  w=2.5u l=0.5u
-XMds    eds    cmctl  vss    vss    sg13_hv_nmos  w=5u   l=1u
+* slow CM path
+* An integrator steers up to 30 uA into the tail. Its DC gain takes out the
+* CM error that mismatch leaves in the fast path and the OTA.
+XMst    stail  vbp    vdd    vdd    sg13_hv_pmos  w=2u    l=1u
+XMss    sint   sense  stail  stail  sg13_hv_pmos  w=40u   l=4u    ng=4
+XMsr    sdio   vcm    stail  stail  sg13_hv_pmos  w=40u   l=4u    ng=4
+XMsd    sdio   sdio   vss    vss    sg13_hv_nmos  w=2u    l=16u
+XMso    sint   sdio   vss    vss    sg13_hv_nmos  w=2u    l=16u
+XCint   sint   vss    cap_cmim  w=15u  l=15u
+
+* steering pair
+XMgs    gsrc   vbp    vdd    vdd    sg13_hv_pmos  w=20u   l=1u    ng=2
+XMga    tail   sint   gsrc   vdd    sg13_hv_pmos  w=2u    l=2u
+XMgb    vss    sdio   gsrc   vdd    sg13_hv_pmos  w=2u    l=2u
 
 * wire loads, removed once drawn
 XCws    sense  vss    cparasitic  c=20f
-XCwc    cmctl  vss    cparasitic  c=20f
+XCwf    fdio   vss    cparasitic  c=20f
+XCwi    sint   vss    cparasitic  c=10f
 
 .ends pirsh_cmfb

@@ -2,60 +2,65 @@
 * pirsh_ota.sp   two-stage fully differential OTA, class-AB output
 * ============================================================================
 
-.subckt pirsh_ota vdd vss inp inn outp outn foldp foldn cmctl phi1 phi1b
-+ vbp vbpc vbnc vbn vabp vabn
+.subckt pirsh_ota vdd vss inp inn outp outn foldp foldn tail phi1 phi1b
++ vbp vbl vbpc vbnc vbn vabp vabn
 
 * input pair and tail
-* A 150 uA tail slews each side at 25 V/us into Cc. The pair runs at a gm/Id
-* near 11 for 0.87 mS, and its wells sit on the common source to keep Vsg
-* low at ss_cold.
+* The fixed tail gives 150 uA and the CMFB adds about 75 uA at the tail node.
+* The pair runs near weak inversion because its drain noise over gm squared,
+* not its gm alone, sets the in-band noise once Cc follows gm1.
 XMtail  tail   vbp    vdd    vdd    sg13_hv_pmos  w=150u  l=1u    ng=15
-XMinp   foldp  inp    tail   tail   sg13_hv_pmos  w=120u  l=0.5u  ng=12
-XMinn   foldn  inn    tail   tail   sg13_hv_pmos  w=120u  l=0.5u  ng=12
+XMinp   foldp  inp    tail   tail   sg13_hv_pmos  w=480u  l=0.5u  ng=48
+XMinn   foldn  inn    tail   tail   sg13_hv_pmos  w=480u  l=0.5u  ng=48
 
-* folding sinks, fixed part
-* 100 uA of the 160 uA each side needs, in 5 um fingers like their replica.
-XMskp   foldp  vbn    vss    vss    sg13_hv_nmos  w=50u   l=1u    ng=10
-XMskn   foldn  vbn    vss    vss    sg13_hv_nmos  w=50u   l=1u    ng=10
-
-* folding sinks, common-mode controlled part
-* Six fingers of the CM amplifier's diode, 60 uA at balance.
-XMscp   foldp  cmctl  vss    vss    sg13_hv_nmos  w=30u   l=1u    ng=6
-XMscn   foldn  cmctl  vss    vss    sg13_hv_nmos  w=30u   l=1u    ng=6
+* folding sinks
+* 4 um channels, because the HV device at 1 um shows 2.5 times the drain
+* noise for the same current and knee voltage.
+XMskp   foldp  vbn    vss    vss    sg13_hv_nmos  w=90u   l=4u    ng=12
+XMskn   foldn  vbn    vss    vss    sg13_hv_nmos  w=90u   l=4u    ng=12
 
 * NMOS cascodes
-XMncp   gnp    vbnc   foldp  vss    sg13_hv_nmos  w=20u   l=0.5u  ng=2
-XMncn   gnn    vbnc   foldn  vss    sg13_hv_nmos  w=20u   l=0.5u  ng=2
+* Wide for gm, which sets how low the cascode-compensation shelf sits.
+XMncp   gnp    vbnc   foldp  vss    sg13_hv_nmos  w=240u  l=1u    ng=24
+XMncn   gnn    vbnc   foldn  vss    sg13_hv_nmos  w=240u  l=1u    ng=24
 
 * PMOS loads and cascodes
-* 80 uA branch currents, long loads for output resistance.
-XMplp   pcp    vbp    vdd    vdd    sg13_hv_pmos  w=80u   l=1u    ng=8
-XMpln   pcn    vbp    vdd    vdd    sg13_hv_pmos  w=80u   l=1u    ng=8
-XMpcp   gpp    vbpc   pcp    vdd    sg13_hv_pmos  w=40u   l=0.5u  ng=4
-XMpcn   gpn    vbpc   pcn    vdd    sg13_hv_pmos  w=40u   l=0.5u  ng=4
+* 130 uA branches keep the cascodes on through a full slew of the tail.
+XMplp   pcp    vbl    vdd    vdd    sg13_hv_pmos  w=130u  l=4u    ng=13
+XMpln   pcn    vbl    vdd    vdd    sg13_hv_pmos  w=130u  l=4u    ng=13
+XMpcp   gpp    vbpc   pcp    vdd    sg13_hv_pmos  w=480u  l=1u    ng=48
+XMpcn   gpn    vbpc   pcn    vdd    sg13_hv_pmos  w=480u  l=1u    ng=48
 
 * floating class-AB control
-* Each carries about half the branch current. Their bias stacks are scaled
-* copies, so the translinear loops set the output quiescent current.
-XMabpp  gnp    vabp   gpp    vdd    sg13_hv_pmos  w=20u   l=0.5u  ng=2
-XMabnp  gpp    vabn   gnp    vss    sg13_hv_nmos  w=10u   l=0.5u  ng=1
-XMabpn  gnn    vabp   gpn    vdd    sg13_hv_pmos  w=20u   l=0.5u  ng=2
-XMabnn  gpn    vabn   gnn    vss    sg13_hv_nmos  w=10u   l=0.5u  ng=1
+* Each carries half the branch current, at the density of its bias diode.
+XMabpp  gnp    vabp   gpp    vdd    sg13_hv_pmos  w=30u   l=0.5u  ng=3
+XMabnp  gpp    vabn   gnp    vss    sg13_hv_nmos  w=15u   l=0.5u  ng=2
+XMabpn  gnn    vabp   gpn    vdd    sg13_hv_pmos  w=30u   l=0.5u  ng=3
+XMabnn  gpn    vabn   gnn    vss    sg13_hv_nmos  w=15u   l=0.5u  ng=2
 
 * class-AB output stage
-* About 120 uA quiescent each side, gm2 near 2.1 mS from both devices.
-XMopp   outp   gpp    vdd    vdd    sg13_hv_pmos  w=64u   l=0.5u  ng=8
-XMonp   outp   gnp    vss    vss    sg13_hv_nmos  w=30u   l=0.5u  ng=4
-XMopn   outn   gpn    vdd    vdd    sg13_hv_pmos  w=64u   l=0.5u  ng=8
-XMonn   outn   gnn    vss    vss    sg13_hv_nmos  w=30u   l=0.5u  ng=4
+* 100 uA quiescent. Short channels keep the output conductance within
+* 3 dB of its mid-rail value at 0.55 V from either rail.
+XMopp   outp   gpp    vdd    vdd    sg13_hv_pmos  w=40u   l=0.5u  ng=5
+XMonp   outp   gnp    vss    vss    sg13_hv_nmos  w=18u   l=0.5u  ng=2
+XMopn   outn   gpn    vdd    vdd    sg13_hv_pmos  w=40u   l=0.5u  ng=5
+XMonn   outn   gnn    vss    vss    sg13_hv_nmos  w=18u   l=0.5u  ng=2
 
 * cascode compensation
-* Cc is split between the NMOS and PMOS cascode sources. With all of it on
-* the NMOS side, the first stage's noise peaked near 150 MHz at the output.
-XCcp    outp   foldp  cap_cmim  w=31.5u  l=31.5u
-XCcp2   outp   pcp    cap_cmim  w=31.5u  l=31.5u
-XCcn    outn   foldn  cap_cmim  w=31.5u  l=31.5u
-XCcn2   outn   pcn    cap_cmim  w=31.5u  l=31.5u
+* Cc is 6.5 pF a side, split between the NMOS and PMOS cascode sources. Its
+* size trades in-band noise against the slew of the 228 uA tail.
+XCcp    outp   foldp  cap_cmim  w=46.5u  l=46.5u
+XCcp2   outp   pcp    cap_cmim  w=46.5u  l=46.5u
+XCcn    outn   foldn  cap_cmim  w=46.5u  l=46.5u
+XCcn2   outn   pcn    cap_cmim  w=46.5u  l=46.5u
+
+* class-AB gate shunts
+* 0.5 pF at each gate pulls the output stage's pole pair in, which ends the
+* noise shelf of the cascode compensation sooner.
+XCgnp   gnp    vss    cap_cmim  w=18u    l=18u
+XCgnn   gnn    vss    cap_cmim  w=18u    l=18u
+XCgpp   vdd    gpp    cap_cmim  w=18u    l=18u
+XCgpn   vdd    gpn    cap_cmim  w=18u    l=18u
 
 * first-stage reset in phi1
 * Holds the open-loop first stage near balance while the outputs are shorted.

@@ -1,0 +1,88 @@
+# ============================================================================
+# noise.py   output noise by device and device group
+# ============================================================================
+
+import fnmatch
+import re
+from pathlib import Path
+
+TOTAL = "onoise_total"
+LINE = re.compile(r"^(\S+) = (\S+)$")
+
+
+def read_print(path):
+    """Name and value of every line of an ngspice `print all` file."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line:
+            continue
+        match = LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: line {number} is not 'name = value': {line!r}")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise ValueError(f"{path}: line {number} has no number: {line!r}") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise ValueError(f"{path}: line {number} is not finite: {line!r}")
+        values[match.group(1)] = value
+    if not values:
+        raise ValueError(f"{path}: file is empty")
+    return values
+
+
+def device_powers(values, tolerance=0.01):
+    """Integrated output noise power of each device, in V^2.
+
+    ngspice names each noise source onoise_total_DEVICE_SOURCE and also
+    prints a total for the device (onoise_total_DEVICE), which for compiled
+    models is not the sum of its sources. Device totals are dropped and the
+    sources of each device are summed in power. The sum over all devices
+    must equal onoise_total within tolerance.
+    """
+    if TOTAL not in values:
+        raise ValueError(f"{TOTAL} missing from the noise summary")
+    prefix = TOTAL + "_"
+    names = [name[len(prefix):] for name in values if name.startswith(prefix)]
+    if not names:
+        raise ValueError("no noise source in the summary")
+    listed = set(names)
+
+    devices = {}
+    for name in names:
+        if any(other.startswith(name + "_") for other in listed):
+            continue
+        owner = max((other for other in listed
+                     if name.startswith(other + "_") and other != name),
+                    key=len, default=None)
+        device = owner if owner is not None else name
+        devices[device] = devices.get(device, 0.0) + values[prefix + name] ** 2
+
+    total = values[TOTAL] ** 2
+    summed = sum(devices.values())
+    if abs(summed - total) > tolerance * total:
+        raise ValueError(f"sources sum to {summed ** 0.5:.4g} V, total is {total ** 0.5:.4g} V")
+    return devices
+
+
+def group_powers(devices, groups, rest="other"):
+    """Noise power of each named group of devices, in V^2.
+
+    groups is a sequence of (name, patterns), where a pattern matches the
+    device name as fnmatch does. A device goes to the first group that
+    matches it and otherwise to rest.
+    """
+    powers = {name: 0.0 for name, _ in groups}
+    powers.setdefault(rest, 0.0)
+    for device, power in devices.items():
+        for name, patterns in groups:
+            if any(fnmatch.fnmatchcase(device, pattern) for pattern in patterns):
+                powers[name] += power
+                break
+        else:
+            powers[rest] += power
+    return powers
