@@ -52,7 +52,7 @@ Rinn    vcm    inn    100
 Xota    vdd 0 sumn sump drvp drvn foldp foldn cmctl phi1 phi1b
 +       ib1 vbpc vbnc vbn ib2 vabn  pirsh_ota
 Xcmfb   vdd 0 outp outn vcm cmctl ib1 vbnc phi1 phi1b phi2 phi2b  pirsh_cmfb
-Xtrim   vdd 0 foldp foldn ib3 trim5 trim4 trim3 trim2 trim1 trim0  pirsh_trim
+Xtrim   vdd 0 foldp foldn ib1 ib3 trim5 trim4 trim3 trim2 trim1 trim0  pirsh_trim
 Xcbias  vdd 0 ib1 ib2 vbpc vbnc vbn vabn  pirsh_corebias
 
 * break

@@ -15,7 +15,7 @@
 Xota    vdd vss sumn sump outp outn foldp foldn cmctl phi1 phi1b
 +       ib1 vbpc vbnc vbn ib2 vabn  pirsh_ota
 Xcmfb   vdd vss outp outn vcm cmctl ib1 vbnc phi1 phi1b phi2 phi2b  pirsh_cmfb
-Xtrim   vdd vss foldp foldn ib3 trim5 trim4 trim3 trim2 trim1 trim0  pirsh_trim
+Xtrim   vdd vss foldp foldn ib1 ib3 trim5 trim4 trim3 trim2 trim1 trim0  pirsh_trim
 
 Xbias   vdd vss ib1 ib2 vbpc vbnc vbn vabn  pirsh_corebias
 

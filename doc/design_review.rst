@@ -72,8 +72,8 @@ The findings are listed with their severity, the fix and the covering run.
        trim reach fell below 15 mV.
      - serious
      - 0.7 mV step at tt, 21.7 mV over 31 steps, unit current tracking gm1.
-     - Rows trim_reach_up and trim_reach_down. The unit current does not
-       track gm1 yet, which is listed as pending.
+     - Rows trim_reach_up and trim_reach_down, bench trimrange at every
+       corner.
    * - 7
      - CI needed about 400 CPU-minutes, mostly for a trim search of ten
        transients a sample.
@@ -105,9 +105,7 @@ The findings are listed with their severity, the fix and the covering run.
        fixed unit current.
      - minor
      - Unit current tracking gm1.
-     - Row drift of the trim bench, met on the schematic at 1.89 mV worst
-       of 20 samples with little margin. The unit current does not track
-       gm1 yet, which is listed as pending with finding 6.
+     - Row drift of the trim bench.
    * - 12
      - trim_reach_up spans 31 steps, not 32.
      - minor
