@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from pirsh.waveform import crossings, read_wrdata, sample_at
+from pirsh.waveform import as_trace, crossings, read_wrdata, sample_at
 
 
 def held_samples(t, clock, signal, threshold):
@@ -75,3 +75,42 @@ def ready_time(times, errors, band, start):
     if outside[-1] == len(times) - 1:
         raise ValueError(f"last sample is still outside +-{band:g} ({errors[-1]:g})")
     return float(times[outside[-1] + 1] - start)
+
+
+def phase_windows(t, opens, closes, threshold):
+    """Windows from each fall of opens through threshold to the next fall of closes.
+
+    A fall of opens with no later fall of closes in the record ends no
+    window. Raises when no window is found.
+    """
+    starts = crossings(t, opens, threshold, "fall")
+    ends = crossings(t, closes, threshold, "fall")
+    windows = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later) > 0:
+            windows.append((float(start), float(later[0])))
+    if not windows:
+        raise ValueError("no fall of the opening phase is followed by a fall of the closing one")
+    return windows
+
+
+def rail_margin(t, v, start, end, low, high):
+    """Least distance of v inside the rails low and high from start to end.
+
+    The window's ends are interpolated. The answer is negative where v goes
+    beyond a rail, by the largest excursion.
+    """
+    t, v = as_trace(t, v)
+    if not (np.isfinite(start) and np.isfinite(end)):
+        raise ValueError("window limits must be finite")
+    if end <= start:
+        raise ValueError(f"window end {end:g} s is not after its start {start:g} s")
+    if start < t[0] or end > t[-1]:
+        raise ValueError(f"record [{t[0]:g}, {t[-1]:g}] s does not cover "
+                         f"window [{start:g}, {end:g}] s")
+    if not high > low:
+        raise ValueError(f"rail {high:g} V is not above rail {low:g} V")
+    inside = (t > start) & (t < end)
+    values = np.concatenate((np.interp([start], t, v), v[inside], np.interp([end], t, v)))
+    return float(min(high - values.max(), values.min() - low))

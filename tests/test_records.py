@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from pirsh.records import held_record, held_samples, ready_time, worst_error
+from pirsh.records import (held_record, held_samples, phase_windows, rail_margin, ready_time,
+                           worst_error)
 
 
 def square_clock(t, period=500e-9, high=3.3):
@@ -93,3 +94,65 @@ def test_held_record_needs_vcm(tmp_path):
     write_record(path, t, {"v(clk)": square_clock(t), "v(outp)": t, "v(outn)": t})
     with pytest.raises(ValueError):
         held_record(path, 3.3)
+
+
+def test_phase_windows_pair_each_opening_with_the_next_close():
+    t = np.linspace(0, 1.2e-6, 12001)
+    # opens falls at 0.25 and 0.75 us, closes falls at 0.5 and 1.0 us
+    opens = np.where((t % 500e-9) < 250e-9, 3.3, 0.0)
+    closes = np.where(((t - 250e-9) % 500e-9) < 250e-9, 3.3, 0.0)
+    closes[t < 250e-9] = 0.0
+    windows = phase_windows(t, opens, closes, 1.65)
+    assert np.allclose(windows, [(0.25e-6, 0.5e-6), (0.75e-6, 1.0e-6)], atol=2e-10)
+    # swapped, each close is paired with the opening that follows it
+    swapped = phase_windows(t, closes, opens, 1.65)
+    assert np.allclose(swapped, [(0.5e-6, 0.75e-6)], atol=2e-10)
+
+
+def test_phase_windows_needs_a_close():
+    t = np.linspace(0, 1e-6, 1001)
+    opens = np.where(t < 0.5e-6, 3.3, 0.0)
+    with pytest.raises(ValueError):
+        phase_windows(t, opens, np.full_like(t, 3.3), 1.65)
+    with pytest.raises(ValueError):
+        phase_windows(t, opens, opens[:10], 1.65)
+
+
+def test_rail_margin_inside_and_beyond():
+    t = np.linspace(0, 10e-9, 1001)
+    # a plate kicked to 3.065 V at 4 ns, 95 mV above a 2.97 V rail
+    plate = np.where(t < 4e-9, 2.385, 3.065)
+    assert rail_margin(t, plate, 1e-9, 3e-9, 0.0, 2.97) == pytest.approx(0.585)
+    assert rail_margin(t, plate, 1e-9, 9e-9, 0.0, 2.97) == pytest.approx(-0.095)
+    # the mirror image goes below the low rail by as much
+    assert rail_margin(t, 2.97 - plate, 1e-9, 9e-9, 0.0, 2.97) == pytest.approx(-0.095)
+
+
+def test_rail_margin_takes_the_nearer_rail_in_either_order():
+    t = np.linspace(0, 4e-9, 401)
+    low_first = np.where(t < 2e-9, 0.1, 2.8)
+    high_first = np.where(t < 2e-9, 2.8, 0.1)
+    assert rail_margin(t, low_first, 0.5e-9, 3.5e-9, 0.0, 3.0) == pytest.approx(0.1)
+    assert rail_margin(t, high_first, 0.5e-9, 3.5e-9, 0.0, 3.0) == pytest.approx(0.1)
+    assert rail_margin(t, low_first + 0.15, 0.5e-9, 3.5e-9, 0.0, 3.0) == pytest.approx(0.05)
+
+
+def test_rail_margin_interpolates_window_ends():
+    t = np.array([0.0, 1e-9, 2e-9])
+    v = np.array([0.0, 1.0, 2.0])
+    assert rail_margin(t, v, 0.25e-9, 0.5e-9, 0.0, 3.0) == pytest.approx(0.25)
+
+
+def test_rail_margin_garbled():
+    t = np.linspace(0, 1e-9, 11)
+    v = np.full_like(t, 1.0)
+    with pytest.raises(ValueError):
+        rail_margin(t, v, 0.8e-9, 0.2e-9, 0.0, 3.0)
+    with pytest.raises(ValueError):
+        rail_margin(t, v, 0.0, 2e-9, 0.0, 3.0)
+    with pytest.raises(ValueError):
+        rail_margin(t, v, 0.0, 1e-9, 3.0, 0.0)
+    with pytest.raises(ValueError):
+        rail_margin(t, np.where(t > 0.5e-9, np.nan, 1.0), 0.0, 1e-9, 0.0, 3.0)
+    with pytest.raises(ValueError):
+        rail_margin(t[:5], v, 0.0, 1e-9, 0.0, 3.0)
