@@ -52,6 +52,7 @@ let vhigh = vecmax(v(vdd)) * 0.9
 meas tran clk_fall_s  when v(clk)=$&vhalf   fall=1 td=300n > /dev/null
 meas tran p1e_fall_s  when v(phi1e)=$&vhalf fall=1 td=300n > /dev/null
 meas tran p1_fall_s   when v(phi1)=$&vhalf  fall=1 td=300n > /dev/null
+meas tran p1b_rise_s  when v(phi1b)=$&vhalf rise=1 td=300n > /dev/null
 meas tran p2_rise_s   when v(phi2)=$&vhalf  rise=1 td=300n > /dev/null
 
 * rising clk at 600 ns
@@ -75,6 +76,7 @@ meas tran e2bf_s  trig v(phi2b)  val=$&vhigh fall=1 td=300n targ v(phi2b)  val=$
 
 * figures in ns
 let lead_ns       = (p1_fall_s - p1e_fall_s) * 1e9
+let skew_ns       = (p1_fall_s - p1b_rise_s) * 1e9
 let gap12_ns      = (p2_rise_s - p1_fall_s) * 1e9
 let gap21_ns      = (p1_rise_s - p2_fall_s) * 1e9
 let hold_delay_ns = (p2_rise_s - clk_fall_s) * 1e9
@@ -95,6 +97,7 @@ let edges[11] = e2bf_s
 let edge_ns = vecmax(edges) * 1e9
 
 echo "lead_ns = $&lead_ns"
+echo "skew_ns = $&skew_ns"
 echo "gap12_ns = $&gap12_ns"
 echo "gap21_ns = $&gap21_ns"
 echo "hold_delay_ns = $&hold_delay_ns"

@@ -62,14 +62,17 @@ XCl    lateslow  vss                cap_cmim          w=16u    l=16u
 Xl2    lateslow  late      vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u
 Xsn    early     late      samplen   vdd vss  pirsh_clkgen_nor  wn=4u  wp=20u  ngp=2
 
-* phi1 drivers, 1.3 pF of NMOS switch gates and routing
+* phi1 drivers, 1.7 pF of NMOS switch gates, plate dummies and routing
 Xs1    samplen   sample1   vdd vss  pirsh_clkgen_inv  wn=2u    wp=5u
 Xs2    sample1   sample2   vdd vss  pirsh_clkgen_inv  wn=6u    wp=15u    ngp=2
 Xs3    sample2   phi1      vdd vss  pirsh_clkgen_inv  wn=24u   wp=60u    ngn=4  ngp=6
 
-* phi1b drivers, 3.5 pF of PMOS switch gates and routing
-* The input switch PMOS gates are 90 % of this load.
-Xs4    samplen   sampleb1  vdd vss  pirsh_clkgen_inv  wn=12u   wp=30u    ngn=2  ngp=3
+* phi1b drivers, 3.6 pF of PMOS switch gates and routing
+* The input switch PMOS gates are 90 % of this load. Xs4 is small so that
+* phi1b rises within 0.08 ns of the fall of phi1 at every corner, because
+* the sampler's plate dummies cancel the input switch charge only when the
+* two edges cross together.
+Xs4    samplen   sampleb1  vdd vss  pirsh_clkgen_inv  wn=6u    wp=15u
 Xs5    sampleb1  phi1b     vdd vss  pirsh_clkgen_inv  wn=64u   wp=160u   ngn=8  ngp=16
 
 * feedback into the hold gate, delayed to set the gap

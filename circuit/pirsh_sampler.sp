@@ -5,27 +5,40 @@
 * ----------------------------------------------------------------------------
 * Input transmission gate
 * ----------------------------------------------------------------------------
-* The PMOS well follows the input while the gate samples and is held at vdd
-* at all other times, so the PMOS conducts from the bottom of the swing and
-* its channel charge hardly changes with the input level. With the well at
-* vdd the PMOS turned on only above about 1.3 V, and the step in its channel
+* The PMOS well follows the input while phi1e samples and is held at vdd at
+* all other times, so the PMOS conducts from the bottom of the swing and its
+* channel charge hardly changes with the input level. With the well at vdd
+* the PMOS turned on only above about 1.3 V, and the step in its channel
 * charge, drawn through the source resistance, gave -72 dBc of HD3.
-* The well goes to vdd as phi1 falls, before phi2 moves the bottom plate, so
-* its junctions stay reverse-biased through the hold phase.
+* The well returns to vdd as soon as phi1e opens, while the gate still
+* conducts, so the charge that its step couples through the drain junctions
+* goes to the input and not onto the floating plate. The junctions stay
+* reverse-biased through the hold.
 
-.subckt pirsh_tg a b on onb vdd vss
-XMn    a     on   b     vss   sg13_hv_nmos  w=100u  l=0.45u  ng=10
-XMp    a     onb  b     well  sg13_hv_pmos  w=400u  l=0.4u   ng=40
+.subckt pirsh_tg a b on onb early earlyb vdd vss
+XMn    a     on      b     vss   sg13_hv_nmos  w=100u  l=0.45u  ng=10
+XMp    a     onb     b     well  sg13_hv_pmos  w=400u  l=0.4u   ng=40
+
+* plate-side dummies
+* Half-size devices on the opposite phases take back the channel charge and
+* gate coupling that the switches leave on the plate. Without them the plate
+* rose 0.6 to 0.9 V above a full-scale input, beyond vdd.
+XMnd   b     onb     b     vss   sg13_hv_nmos  w=50u   l=0.45u  ng=5
+XMpd   b     on      b     well  sg13_hv_pmos  w=200u  l=0.4u   ng=20
 
 * well switches
-XMwn   well  on   a     vss   sg13_hv_nmos  w=4u    l=0.45u
-XMwp   well  onb  a     vdd   sg13_hv_pmos  w=8u    l=0.4u
-XMwh   well  on   vdd   vdd   sg13_hv_pmos  w=8u    l=0.4u
+* XMwc holds the well at vdd while phi1b rises, which would otherwise couple
+* it 0.3 V above vdd through the PMOS gate.
+XMwn   well  early   a     vss   sg13_hv_nmos  w=4u    l=0.45u
+XMwp   well  earlyb  a     vdd   sg13_hv_pmos  w=8u    l=0.4u
+XMwh   well  early   vdd   vdd   sg13_hv_pmos  w=8u    l=0.4u
+XMwc   well  on      vdd   vdd   sg13_hv_pmos  w=24u   l=0.4u   ng=3
 
 * well to substrate junction, estimated until drawn
-* About 600 um2 of well, taken as 130 fF at zero bias. The kit's n+ diode of
-* the same zero-bias capacitance stands in for the well diode.
-XDwell vss   well  dantenna  w=12u  l=12u
+* About 900 um2 of well with the dummy, taken as 200 fF at zero bias. The
+* kit's n+ diode of the same zero-bias capacitance stands in for the well
+* diode.
+XDwell vss   well  dantenna  w=15u  l=15u
 .ends pirsh_tg
 
 * ----------------------------------------------------------------------------
@@ -36,8 +49,8 @@ XDwell vss   well  dantenna  w=12u  l=12u
 + phi1 phi1b phi1e phi1eb phi2 phi2b
 
 * input switches onto the Cs bottom plates
-Xinp    inp    bottomp  phi1  phi1b  vdd  vss  pirsh_tg
-Xinn    inn    bottomn  phi1  phi1b  vdd  vss  pirsh_tg
+Xinp    inp    bottomp  phi1  phi1b  phi1e  phi1eb  vdd  vss  pirsh_tg
+Xinn    inn    bottomn  phi1  phi1b  phi1e  phi1eb  vdd  vss  pirsh_tg
 
 * sampling capacitors, 4 x 1 pF units, top plate on the summing node
 XCsp    sump   bottomp  cap_cmim  w=25.8u  l=25.8u  m=4
