@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff corners clean
+.PHONY: all sim check test signoff corners clean startup-slow
 
 all: check
 
@@ -20,6 +20,23 @@ BENCH  ?= function
 CORNER ?= tt
 bench:
 	$(SIGNOFF) sim signoff/pirsh.toml $(BENCH) --corner $(CORNER)
+
+# One 100 us supply ramp at tt, too long for CI. The bench and configuration
+# are scratch copies under build/, and the result, failed or not, lands in doc/.
+SLOW := build/startup_slow
+startup-slow:
+	mkdir -p $(SLOW)
+	sed -e 's/^\.param ramp=1u$$/.param ramp=100u/' \
+	    -e 's/^foreach code 0 32 63$$/foreach code 32/' bench/startup.sp > $(SLOW)/startup.sp
+	sed -e 's|"bench/startup\.sp"|"$(SLOW)/startup.sp"|' \
+	    -e 's|bench/startup_post\.py"|bench/startup_post.py 32"|' \
+	    -e 's/^minutes\( *\)= 15$$/minutes\1= 60/' signoff/pirsh.toml > $(SLOW)/pirsh.toml
+	grep -q '^\.param ramp=100u$$' $(SLOW)/startup.sp
+	grep -q '^foreach code 32$$' $(SLOW)/startup.sp
+	grep -q 'startup_post.py 32"' $(SLOW)/pirsh.toml
+	-$(SIGNOFF) sim $(SLOW)/pirsh.toml startup --corner tt --out $(SLOW)/run
+	$(PYTHON) -m pirsh.ramp_table $(SLOW)/run/spec/startup/tt/post.log doc/startup_slow_ramp.rst \
+	    "It was made by make startup-slow at commit $$(git describe --always --dirty) on $$(date -u +%Y-%m-%d)."
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -114,3 +114,61 @@ def rail_margin(t, v, start, end, low, high):
     inside = (t > start) & (t < end)
     values = np.concatenate((np.interp([start], t, v), v[inside], np.interp([end], t, v)))
     return float(min(high - values.max(), values.min() - low))
+
+
+def window_mean(t, v, start, end):
+    """Time average of v from start to end, by the trapezoidal rule.
+
+    The window's ends are interpolated.
+    """
+    t, v = as_trace(t, v)
+    if not (np.isfinite(start) and np.isfinite(end)):
+        raise ValueError("window limits must be finite")
+    if end <= start:
+        raise ValueError(f"window end {end:g} s is not after its start {start:g} s")
+    if start < t[0] or end > t[-1]:
+        raise ValueError(f"record [{t[0]:g}, {t[-1]:g}] s does not cover "
+                         f"window [{start:g}, {end:g}] s")
+    inside = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inside], [end]))
+    values = np.interp(times, t, v)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))
+
+
+STARTUP_VECTORS = ("v(clk)", "v(outp)", "v(outn)", "v(vcm)", "v(vdd)", "v(dif)", "i(vdd)")
+
+
+def startup_figures(data, vdd, band):
+    """Figures of a supply-ramp record holding at least STARTUP_VECTORS.
+
+    ready is the time from the supply's 90 % point until every held output
+    CM stays within band of vcm. common, level and expected are the held
+    CM error, the held differential output and the input level v(dif) at
+    the last rising clk edge, and supply is the mean current drawn from vdd
+    over the clock period that ends there.
+    """
+    missing = [name for name in STARTUP_VECTORS if name not in data]
+    if missing:
+        raise ValueError(f"vectors {missing} missing from the record")
+    t = data["time"]
+    ramped = crossings(t, data["v(vdd)"], 0.9 * vdd, "rise")
+    if len(ramped) == 0:
+        raise ValueError("the supply never reaches 90 %")
+    common = (data["v(outp)"] + data["v(outn)"]) / 2 - data["v(vcm)"]
+    edges, held = held_samples(t, data["v(clk)"], common, vdd / 2)
+    if len(edges) < 2 or edges[-2] < ramped[0]:
+        raise ValueError("no whole clock period after the supply ramp")
+    figures = {
+        "common": float(held[-1]),
+        "level": float(sample_at(t, data["v(outp)"] - data["v(outn)"], edges[-1:])[0]),
+        "expected": float(sample_at(t, data["v(dif)"], edges[-1:])[0]),
+        "supply": window_mean(t, -data["i(vdd)"], edges[-2], edges[-1]),
+    }
+
+    # a CM that never settles still reports the rest
+    try:
+        figures["ready"] = ready_time(edges, held, band, ramped[0])
+    except ValueError as error:
+        raise ValueError(f"{error}; held {figures['level']:+.4f} V, "
+                         f"supply {figures['supply'] * 1e6:.1f} uA") from None
+    return figures

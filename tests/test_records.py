@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pirsh.records import (held_record, held_samples, phase_windows, rail_margin, ready_time,
-                           worst_error)
+                           startup_figures, window_mean, worst_error)
 
 
 def square_clock(t, period=500e-9, high=3.3):
@@ -156,3 +156,82 @@ def test_rail_margin_garbled():
         rail_margin(t, np.where(t > 0.5e-9, np.nan, 1.0), 0.0, 1e-9, 0.0, 3.0)
     with pytest.raises(ValueError):
         rail_margin(t[:5], v, 0.0, 1e-9, 0.0, 3.0)
+
+
+def test_window_mean_of_a_clocked_current():
+    t = np.linspace(0, 1e-6, 10001)
+    # 750 uA quiescent with a 2 mA spike lasting 10 ns in each 500 ns period
+    current = 750e-6 + np.where((t % 500e-9) < 10e-9, 2e-3, 0.0)
+    assert window_mean(t, current, 0.5e-6, 1.0e-6) == pytest.approx(790e-6, rel=1e-3)
+    assert window_mean(t, current, 0.1e-6, 0.4e-6) == pytest.approx(750e-6)
+
+
+def test_window_mean_interpolates_window_ends():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 2.0, 4.0])
+    assert window_mean(t, v, 0.5, 1.5) == pytest.approx(2.0)
+    assert window_mean(t, v, 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_window_mean_garbled():
+    t = np.linspace(0, 1e-6, 11)
+    v = np.ones_like(t)
+    with pytest.raises(ValueError):
+        window_mean(t, v, 0.6e-6, 0.4e-6)
+    with pytest.raises(ValueError):
+        window_mean(t, v, 0.0, 2e-6)
+    with pytest.raises(ValueError):
+        window_mean(t, np.where(t > 0.5e-6, np.inf, 1.0), 0.0, 1e-6)
+    with pytest.raises(ValueError):
+        window_mean(t, v[:4], 0.0, 1e-6)
+
+
+def ramp_record(common_error, supply_sign=-1.0):
+    """A 1 us supply ramp to 3.3 V with a 2 MHz clock that follows it.
+
+    The held differential output is 0.9 V less 4 mV for an input of 0.9 V,
+    and the supply draws 750 uA with a 2 mA spike of 10 ns each period.
+    """
+    t = np.linspace(0, 6.05e-6, 60501)
+    supply = np.minimum(t / 1e-6, 1.0) * 3.3
+    vcm = supply / 2
+    clock = square_clock(t) * supply / 3.3
+    current = 750e-6 + np.where((t % 500e-9) < 10e-9, 2e-3, 0.0)
+    level = np.full_like(t, 0.9 - 4e-3)
+    return {"time": t, "v(clk)": clock, "v(vdd)": supply, "v(vcm)": vcm,
+            "v(outp)": vcm + common_error(t) + level / 2,
+            "v(outn)": vcm + common_error(t) - level / 2,
+            "v(dif)": np.full_like(t, 0.9), "i(vdd)": supply_sign * current}
+
+
+def test_startup_figures_known_record():
+    # CM error of 0.2 V decaying with 0.6 us, inside 5 mV from 2.21 us on
+    figures = startup_figures(ramp_record(lambda t: 0.2 * np.exp(-t / 0.6e-6)), 3.3, 5e-3)
+    # first held sample inside the band is the edge at 2.5 us, 0.9 us ramped
+    assert figures["ready"] == pytest.approx(2.5e-6 - 0.9e-6, abs=2e-9)
+    assert figures["common"] == pytest.approx(0.2 * np.exp(-6.0e-6 / 0.6e-6), abs=1e-6)
+    assert figures["level"] == pytest.approx(0.896, abs=1e-6)
+    assert figures["expected"] == pytest.approx(0.9)
+    assert figures["supply"] == pytest.approx(790e-6, rel=2e-3)
+
+
+def test_startup_figures_signs():
+    figures = startup_figures(ramp_record(lambda t: -0.2 * np.exp(-t / 0.5e-6)), 3.3, 5e-3)
+    assert figures["common"] < 0
+    # a supply current read with the source's own sign comes out negative
+    reversed_current = startup_figures(
+        ramp_record(lambda t: 0.0 * t, supply_sign=1.0), 3.3, 5e-3)
+    assert reversed_current["supply"] == pytest.approx(-790e-6, rel=2e-3)
+
+
+def test_startup_figures_garbled():
+    record = ramp_record(lambda t: 0.0 * t)
+    del record["i(vdd)"]
+    with pytest.raises(ValueError):
+        startup_figures(record, 3.3, 5e-3)
+    # a supply that stops at 3.3 V never reaches 90 % of 4 V
+    with pytest.raises(ValueError):
+        startup_figures(ramp_record(lambda t: 0.0 * t), 4.0, 5e-3)
+    # a CM that never settles is not ready
+    with pytest.raises(ValueError):
+        startup_figures(ramp_record(lambda t: 0.1 + 0.0 * t), 3.3, 5e-3)
