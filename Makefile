@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff corners clean
+.PHONY: all sim check test signoff corners crossings clean
 
 all: check
 
@@ -31,6 +31,10 @@ signoff:
 	done
 
 check: test signoff
+
+# block benches at the corner crossings, outside CI, into doc/crossings.rst
+crossings:
+	env PYTHONPATH=. SIGNOFF=$(SIGNOFF) $(PYTHON) bench/crossings_run.py
 
 clean:
 	rm -rf build

@@ -4,8 +4,9 @@
 
 .include circuit/pirsh.sp
 
-* references
-Vvcm    vcmsrc 0      {vdd/2}
+* references, vcm_shift moves vcm off vdd/2
+.param vcm_shift=0
+Vvcm    vcmsrc 0      {vdd/2+vcm_shift}
 Rvcm    vcmsrc vcm    1k
 Iref    vdd    ibias  10u
 Rref    vdd    ibias  10meg
