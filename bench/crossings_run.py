@@ -34,9 +34,9 @@ BLOCKS = [
     ("pirsh_core", ["stb", "swing", "noise"],
      "The three static benches of the core take seconds each, so all are run "
      "rather than one."),
-    ("pirsh_sampler", ["ron"], "The input TG on-resistance sweep."),
+    ("pirsh_sampler", ["ron"], "Input TG on-resistance over the swing."),
     ("pirsh_clkgen", ["clkgen"], "Phase timing into the sampler's switches."),
-    ("pirsh_bias", [], "No bench of its own. It feeds every core bench."),
+    ("pirsh_bias", [], "No bench of its own. It biases the core in every core bench."),
 ]
 
 # Only vcm moves, so the input common mode stays at vdd/2. The bottom-plate

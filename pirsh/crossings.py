@@ -300,7 +300,7 @@ def render(runs, corners, blocks, script):
             "Each leaf block's shortest benches are run at every crossing, as listed",
             "below.",
             ""]
-    out += list_table(["Block", "Benches", "Reason"], [20, 20, 60],
+    out += list_table(["Block", "Benches", "Note"], [20, 20, 60],
                       [[block, ", ".join(benches) or "none", reason]
                        for block, benches, reason in blocks])
     out += ["",
@@ -327,8 +327,10 @@ def render(runs, corners, blocks, script):
             "3. Results",
             "==========",
             "",
-            "Each row is judged by signoff against its limit, except the vcm check,",
-            "which is judged here. A figure that could not be measured is a failure.",
+            "Each row is judged by signoff against its limit, except vcm_shift,",
+            "which is judged here. A row that sets a condition of its own keeps it at",
+            "every crossing (the noise row runs at 85 C), and the Where column shows it.",
+            "A figure that could not be measured is a failure.",
             ""]
     result_rows = []
     for number, run in enumerate(runs, start=1):

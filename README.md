@@ -87,6 +87,11 @@ Two commands cover the daily work:
 | `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
 `make bench BENCH=thd CORNER=ss_cold` runs one bench at one corner.
+`make crossings` runs the block benches outside CI at the corner crossings
+(fast and hot at 2.97 V, and each slow or fast corner with the other
+corner's passives), and the THD bench at ss_cold with vcm 10 mV above
+vdd/2. It takes about 12 minutes, writes the results, failures too, into
+doc/crossings.rst, and exits non-zero while a row is missed.
 
 The project needs `signoff`, the sign-off command installed on the design
 machines, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Its
@@ -104,7 +109,7 @@ pytest from PyPI, make from Debian) and runs `make check`.
 | pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure |
 | tests/ | tests of the Python, with inputs in tests/cases/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the open list |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the design review table, the notes on design failures and the corner-crossing results |
 
 ## Cost of the benches
 
