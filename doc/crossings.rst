@@ -59,19 +59,19 @@ below.
 
    * - Block
      - Benches
-     - Reason
+     - Note
    * - pirsh_core
      - stb, swing, noise
      - The three static benches of the core take seconds each, so all are run rather than one.
    * - pirsh_sampler
      - ron
-     - The input TG on-resistance sweep.
+     - Input TG on-resistance over the swing.
    * - pirsh_clkgen
      - clkgen
      - Phase timing into the sampler's switches.
    * - pirsh_bias
      - none
-     - No bench of its own. It feeds every core bench.
+     - No bench of its own. It biases the core in every core bench.
 
 One more run takes the THD bench at ss_cold with vcm 10 mV above vdd/2,
 which leaves the upper output swing the least headroom that the vcm
@@ -97,113 +97,113 @@ Every figure below comes from one of these runs of ``signoff sim``.
      - Settings
      - Netlist
    * - 1
-     - 2026-12-20 22:54
-     - 83f59e5
+     - 2026-12-20 23:09
+     - 1c2261e
      - ``ff_hot_low``
      - stb
      - none
      - schematic
    * - 2
-     - 2026-12-20 22:54
-     - 83f59e5
+     - 2026-12-20 23:10
+     - 1c2261e
      - ``ff_hot_low``
      - swing
      - none
      - schematic
    * - 3
-     - 2026-12-20 22:54
-     - 83f59e5
+     - 2026-12-20 23:10
+     - 1c2261e
      - ``ff_hot_low``
      - noise
      - none
      - schematic
    * - 4
-     - 2026-12-20 22:54
-     - 83f59e5
+     - 2026-12-20 23:10
+     - 1c2261e
      - ``ff_hot_low``
      - ron
      - none
      - schematic
    * - 5
-     - 2026-12-20 22:54
-     - 83f59e5
+     - 2026-12-20 23:10
+     - 1c2261e
      - ``ff_hot_low``
      - clkgen
      - none
      - schematic
    * - 6
-     - 2026-12-20 22:55
-     - 83f59e5
+     - 2026-12-20 23:10
+     - 1c2261e
      - ``ss_cold_bcs``
      - stb
      - none
      - schematic
    * - 7
-     - 2026-12-20 22:55
-     - 83f59e5
+     - 2026-12-20 23:11
+     - 1c2261e
      - ``ss_cold_bcs``
      - swing
      - none
      - schematic
    * - 8
-     - 2026-12-20 22:56
-     - 83f59e5
+     - 2026-12-20 23:11
+     - 1c2261e
      - ``ss_cold_bcs``
      - noise
      - none
      - schematic
    * - 9
-     - 2026-12-20 22:56
-     - 83f59e5
+     - 2026-12-20 23:11
+     - 1c2261e
      - ``ss_cold_bcs``
      - ron
      - none
      - schematic
    * - 10
-     - 2026-12-20 22:56
-     - 83f59e5
+     - 2026-12-20 23:11
+     - 1c2261e
      - ``ss_cold_bcs``
      - clkgen
      - none
      - schematic
    * - 11
-     - 2026-12-20 22:57
-     - 83f59e5
+     - 2026-12-20 23:12
+     - 1c2261e
      - ``ff_cold_wcs``
      - stb
      - none
      - schematic
    * - 12
-     - 2026-12-20 22:57
-     - 83f59e5
+     - 2026-12-20 23:12
+     - 1c2261e
      - ``ff_cold_wcs``
      - swing
      - none
      - schematic
    * - 13
-     - 2026-12-20 22:57
-     - 83f59e5
+     - 2026-12-20 23:13
+     - 1c2261e
      - ``ff_cold_wcs``
      - noise
      - none
      - schematic
    * - 14
-     - 2026-12-20 22:57
-     - 83f59e5
+     - 2026-12-20 23:13
+     - 1c2261e
      - ``ff_cold_wcs``
      - ron
      - none
      - schematic
    * - 15
-     - 2026-12-20 22:57
-     - 83f59e5
+     - 2026-12-20 23:13
+     - 1c2261e
      - ``ff_cold_wcs``
      - clkgen
      - none
      - schematic
    * - 16
-     - 2026-12-20 22:54
-     - 83f59e5
+     - 2026-12-20 23:09
+     - 1c2261e
      - ``ss_cold``
      - thd
      - vcm_shift=0.01
@@ -212,8 +212,10 @@ Every figure below comes from one of these runs of ``signoff sim``.
 3. Results
 ==========
 
-Each row is judged by signoff against its limit, except the vcm check,
-which is judged here. A figure that could not be measured is a failure.
+Each row is judged by signoff against its limit, except vcm_shift,
+which is judged here. A row that sets a condition of its own keeps it at
+every crossing (the noise row runs at 85 C), and the Where column shows it.
+A figure that could not be measured is a failure.
 
 .. list-table::
    :header-rows: 1
