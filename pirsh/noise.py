@@ -7,7 +7,7 @@ import re
 from pathlib import Path
 
 TOTAL = "onoise_total"
-LINE = re.compile(r"^(\S+) = (\S+)$")
+LINE = re.compile(r"^(\S.*?) = (\S+)$")
 
 
 def read_print(path):

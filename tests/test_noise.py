@@ -15,6 +15,7 @@ def test_sources_summed_by_device():
     assert devices["n.xota.xmskp.nsg13_hv_nmos"] == pytest.approx(9e-10)
     assert devices["r.xclp.r1"] == pytest.approx(1e-10)
     assert devices["rt5_thermal"] == pytest.approx(1e-10)
+    assert devices["n.xcore.xtrim.xroff.nr1"] == 0.0
     assert sum(devices.values()) == pytest.approx(21e-10)
 
 
