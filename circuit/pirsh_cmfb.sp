@@ -36,10 +36,17 @@ XMs3p   rtn    phi1b  senn   vdd    sg13_hv_pmos  w=0.5u  l=0.4u
 XMs4n   rbn    phi1   sense  vss    sg13_hv_nmos  w=0.5u  l=0.45u
 XMs4p   rbn    phi1b  sense  vdd    sg13_hv_pmos  w=0.5u  l=0.4u
 
+* sense-node dummy
+* The two sharing switches leave half their channel charge each on the
+* sense node as phi1 falls. One shorted switch on the opposite phases takes
+* it back, which would otherwise hold the output CM 2 to 4 mV off vcm.
+XMd1n   sense  phi1b  sense  vss    sg13_hv_nmos  w=0.5u  l=0.45u
+XMd1p   sense  phi1   sense  vdd    sg13_hv_pmos  w=0.5u  l=0.4u
+
 * fast CM path
 * A diode-loaded pair mirrors the sensed CM error into part of the OTA tail
 * current. It sets the CM loop bandwidth and has little DC gain.
-XMft    ftail  vbn    vss    vss    sg13_hv_nmos  w=3.75u l=4u
+XMft    ftail  sint   vss    vss    sg13_hv_nmos  w=3.75u l=4u
 XMfs    fdio   sense  ftail  vss    sg13_hv_nmos  w=10u   l=1u
 XMfr    fref   vcm    ftail  vss    sg13_hv_nmos  w=10u   l=1u
 XMfd    fdio   fdio   vdd    vdd    sg13_hv_pmos  w=2u    l=0.5u
@@ -47,19 +54,15 @@ XMfl    fref   fref   vdd    vdd    sg13_hv_pmos  w=2u    l=0.5u
 XMfo    tail   fdio   vdd    vdd    sg13_hv_pmos  w=24u   l=0.5u  ng=12
 
 * slow CM path
-* An integrator steers up to 30 uA into the tail. Its DC gain takes out the
-* CM error that mismatch leaves in the fast path and the OTA.
-XMst    stail  vbp    vdd    vdd    sg13_hv_pmos  w=2u    l=1u
-XMss    sint   sense  stail  stail  sg13_hv_pmos  w=40u   l=4u    ng=4
-XMsr    sdio   vcm    stail  stail  sg13_hv_pmos  w=40u   l=4u    ng=4
+* An integrator sets the fast pair's tail current, and with it the part of
+* the OTA tail that the fast path supplies at zero CM error. Its DC gain
+* takes out the CM error that mismatch leaves in the fast path and the OTA.
+XMst    stail  vbp    vdd    vdd    sg13_hv_pmos  w=1u    l=2.5u
+XMss    sdio   sense  stail  stail  sg13_hv_pmos  w=40u   l=4u    ng=4
+XMsr    sint   vcm    stail  stail  sg13_hv_pmos  w=40u   l=4u    ng=4
 XMsd    sdio   sdio   vss    vss    sg13_hv_nmos  w=2u    l=16u
 XMso    sint   sdio   vss    vss    sg13_hv_nmos  w=2u    l=16u
-XCint   sint   vss    cap_cmim  w=15u  l=15u
-
-* steering pair
-XMgs    gsrc   vbp    vdd    vdd    sg13_hv_pmos  w=20u   l=1u    ng=2
-XMga    tail   sint   gsrc   vdd    sg13_hv_pmos  w=2u    l=2u
-XMgb    vss    sdio   gsrc   vdd    sg13_hv_pmos  w=2u    l=2u
+XCint   sint   vss    cap_cmim  w=32u  l=32u
 
 * wire loads, removed once drawn
 XCws    sense  vss    cparasitic  c=20f

@@ -9,7 +9,7 @@
 * The fixed tail gives 150 uA and the CMFB adds about 75 uA at the tail node.
 * The pair runs near weak inversion because its drain noise over gm squared,
 * not its gm alone, sets the in-band noise once Cc follows gm1.
-XMtail  tail   vbp    vdd    vdd    sg13_hv_pmos  w=150u  l=1u    ng=15
+XMtail  tail   vbp    vdd    vdd    sg13_hv_pmos  w=160u  l=1u    ng=16
 XMinp   foldp  inp    tail   tail   sg13_hv_pmos  w=480u  l=0.5u  ng=48
 XMinn   foldn  inn    tail   tail   sg13_hv_pmos  w=480u  l=0.5u  ng=48
 
