@@ -12,9 +12,17 @@ Iref    vdd    ibias  10u
 Rref    vdd    ibias  10meg
 Cref    vdd    ibias  1p
 
+* lead-in
+* Every transient bench waits lead_in clock periods, the time the CMFB
+* refresh needs, before its first measured sample. Vlead writes the count
+* into each record, where the post scripts read it.
+.param lead_in=8 period=500n
+.csparam lead_in={lead_in}
+Vlead   lead   0      {lead_in}
+
 * clock, high samples and low holds
 * The run starts in the sample phase, where the summing nodes have a DC path.
-Vclk    clksrc 0      pulse({vdd} 0 249.5n 1n 1n 249n 500n)
+Vclk    clksrc 0      pulse({vdd} 0 {period/2-0.5n} 1n 1n {period/2-1n} {period})
 Rclk    clksrc clk    200
 
 * SAR array stand-in

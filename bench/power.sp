@@ -25,19 +25,22 @@ Vinn    inns   0      sin({vdd/2} -0.9 968.75k)
 Rinp    inps   inp    100
 Rinn    inns   inn    100
 
+* ten periods after the lead-in
+.csparam start={lead_in*period} first={(lead_in+1)*period} stop={(lead_in+10)*period}
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(outp) v(outn) v(vcm)
-tran 0.1n 9u 0 2n
-meas tran supply_a avg i(vdd) from=4u to=9u > /dev/null
+tran 0.1n $&stop 0 2n
+meas tran supply_a avg i(vdd) from=$&start to=$&stop > /dev/null
 let power_mw = -supply_a * v(vdd)[0] * 1e3
 echo "power_mw = $&power_mw"
 
 * output CM at the first held sample after the lead-in
-meas tran held_p find v(outp) at=4.5u > /dev/null
-meas tran held_n find v(outn) at=4.5u > /dev/null
-meas tran held_cm find v(vcm) at=4.5u > /dev/null
+meas tran held_p find v(outp) at=$&first > /dev/null
+meas tran held_n find v(outn) at=$&first > /dev/null
+meas tran held_cm find v(vcm) at=$&first > /dev/null
 let cm_error_mv = abs((held_p + held_n) / 2 - held_cm) * 1e3
 echo "cm_error_mv = $&cm_error_mv"
 .endc

@@ -27,14 +27,16 @@ Einn    inns   vcmsrc dif    0      -0.5
 Rinp    inps   inp    100
 Rinn    inns   inn    100
 
+.csparam stop={(lead_in+4)*period+100n}
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk) v(xdut.phi2) v(outp) v(outn) v(vcm)
-tran 0.1n 6.1u 0 0.5n
-wrdata settle.dat v(clk) v(xdut.phi2) v(outp) v(outn) v(vcm)
+save v(clk) v(xdut.phi2) v(outp) v(outn) v(vcm) v(lead)
+tran 0.1n $&stop 0 0.5n
+wrdata settle.dat v(clk) v(xdut.phi2) v(outp) v(outn) v(vcm) v(lead)
 .endc
 .end

@@ -5,23 +5,23 @@
 import os
 from pathlib import Path
 
-from pirsh.records import held_record
+from pirsh.records import held_record, lead_in
 from pirsh.settling import worst_settling
 from pirsh.waveform import crossings, sample_at
 
-LEAD_IN = 8
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     data, edges, held, held_common = held_record(
         Path(os.environ["SIGNOFF_DIR"]) / "settle.dat", vdd)
+    first = lead_in(data)
     t = data["time"]
     output = data["v(outp)"] - data["v(outn)"]
     starts = crossings(t, data["v(xdut.phi2)"], vdd / 2, "rise")
 
     # pair each measured hold end with the phi2 rise that began it
     windows = []
-    for end in edges[LEAD_IN:]:
+    for end in edges[first:]:
         begun = starts[(starts < end) & (starts > end - 500e-9)]
         if len(begun) != 1:
             raise SystemExit(f"no single phi2 rise before the edge at {end * 1e6:.3f} us")
@@ -32,8 +32,8 @@ def main():
     settle = worst_settling(t, output, windows)
     print(f"settle_ns = {settle * 1e9:.2f}")
     print(f"hold_ns = {min(end - start for start, end in windows) * 1e9:.2f}")
-    print(f"cm_error_mv = {abs(held_common[LEAD_IN]) * 1e3:.3f}")
-    for (start, end), value in zip(windows, held[LEAD_IN:]):
+    print(f"cm_error_mv = {abs(held_common[first]) * 1e3:.3f}")
+    for (start, end), value in zip(windows, held[first:]):
         print(f"hold {start * 1e6:.4f} us to {end * 1e6:.4f} us held {value:+.5f} V")
 
 if __name__ == "__main__":

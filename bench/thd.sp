@@ -25,6 +25,8 @@ Vinn    inns   0      sin({vdd/2} -0.9 968.75k)
 Rinp    inps   inp    100
 Rinn    inns   inn    100
 
+.csparam stop={(lead_in+64)*period+100n}
+
 * A run at reltol 1e-5 gave the same harmonics within 0.1 dB, with the
 * non-harmonic bins at a median of -155 dBc against -133 dBc here.
 .option method=gear reltol=1e-4
@@ -33,8 +35,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(clk) v(outp) v(outn) v(vcm)
-tran 0.1n 36.1u 0 2n
-wrdata thd.dat v(clk) v(outp) v(outn) v(vcm)
+save v(clk) v(outp) v(outn) v(vcm) v(lead)
+tran 0.1n $&stop 0 2n
+wrdata thd.dat v(clk) v(outp) v(outn) v(vcm) v(lead)
 .endc
 .end

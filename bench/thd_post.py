@@ -5,18 +5,17 @@
 import os
 from pathlib import Path
 
-from pirsh.records import held_record
+from pirsh.records import held_record, lead_in
 from pirsh.spectrum import thd_dbc
 
-LEAD_IN = 8
 POINTS = 64
 TONE_BIN = 31
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    _, _, held, held_common = held_record(Path(os.environ["SIGNOFF_DIR"]) / "thd.dat", vdd)
-    first = LEAD_IN
+    data, _, held, held_common = held_record(Path(os.environ["SIGNOFF_DIR"]) / "thd.dat", vdd)
+    first = lead_in(data)
     if len(held) < first + POINTS:
         raise SystemExit(f"only {len(held)} held samples, {first + POINTS} needed")
 

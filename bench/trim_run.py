@@ -7,12 +7,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from pirsh.records import held_record
+from pirsh.records import held_record, lead_in
 from pirsh.trim import TrimError, code_bits, trim
 
 ROOT = Path(__file__).resolve().parents[1]
-PERIOD = 500e-9
-LEAD_IN = 8
 HOLDS_PER_CODE = 1
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -30,6 +28,7 @@ Rinn    vcmsrc inn    100
 
 * trim codes in sequence through 1 kohm
 {trim}
+.csparam stop={stop}
 
 .option method=gear reltol=1e-4
 .control
@@ -37,12 +36,23 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk) v(outp) v(outn) v(vcm)
-tran 0.1n {stop} 0 10n
-wrdata {name}.dat v(clk) v(outp) v(outn) v(vcm)
+save v(clk) v(outp) v(outn) v(vcm) v(lead)
+tran 0.1n $&stop 0 10n
+wrdata {name}.dat v(clk) v(outp) v(outn) v(vcm) v(lead)
 .endc
 .end
 """
+
+
+def kit_models(pdk_root):
+    """The kit's compiled device models that the trim sessions load."""
+    if not pdk_root:
+        raise TrimError("PDK_ROOT is not set, so the kit's compiled models cannot be found")
+    folder = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    missing = [name for name in OSDI if not (folder / name).is_file()]
+    if missing:
+        raise TrimError(f"{folder} lacks {', '.join(missing)}")
+    return [folder / name for name in OSDI]
 
 
 class SimulatedTester:
@@ -56,8 +66,7 @@ class SimulatedTester:
         self.sessions = 0
         self.code = None
         self.first_common = None
-        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = [f"osdi {pdk / name}" for name in OSDI]
+        lines = [f"osdi {path}" for path in kit_models(os.environ.get("PDK_ROOT"))]
         lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -68,20 +77,22 @@ class SimulatedTester:
             points = []
             for index, code in enumerate(codes):
                 level = code_bits(code)[5 - bit] * self.vdd
-                start = 0 if index == 0 else (LEAD_IN + HOLDS_PER_CODE * index) * PERIOD + 50e-9
+                start = f"{{(lead_in+{HOLDS_PER_CODE * index})*period+50n}}"
                 if index:
-                    points.append(f"{start - 1e-9:.4e} {previous:.4g}")
-                points.append(f"{start:.4e} {level:.4g}")
+                    points.append(f"{start[:-1]}-1n}} {previous:.4g}")
+                    points.append(f"{start} {level:.4g}")
+                else:
+                    points.append(f"0 {level:.4g}")
                 previous = level
             lines.append(f"Vtrim{bit}  t{bit}  0  pwl({' '.join(points)})")
             lines.append(f"Rtrim{bit}  t{bit}  trim{bit}  1k")
         return "\n".join(lines)
 
     def run(self, name, codes, temperature=None):
-        stop = (LEAD_IN + HOLDS_PER_CODE * len(codes)) * PERIOD + 100e-9
+        stop = f"{{(lead_in+{HOLDS_PER_CODE * len(codes)})*period+100n}}"
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist,
                            temperature=f".temp {temperature}" if temperature is not None else "",
-                           trim=self.trim_sources(codes), stop=f"{stop:.4e}")
+                           trim=self.trim_sources(codes), stop=stop)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
@@ -90,12 +101,13 @@ class SimulatedTester:
         if result.returncode != 0 or "rror" in result.stdout:
             raise TrimError(f"session {name} failed in ngspice, see {name}.log")
 
-        _, _, held, held_common = held_record(self.folder / f"{name}.dat", self.vdd)
+        data, _, held, held_common = held_record(self.folder / f"{name}.dat", self.vdd)
+        first = lead_in(data)
         if self.first_common is None:
-            self.first_common = float(held_common[LEAD_IN])
+            self.first_common = float(held_common[first])
         readings = []
         for index in range(len(codes)):
-            sample = LEAD_IN + HOLDS_PER_CODE * index + HOLDS_PER_CODE - 1
+            sample = first + HOLDS_PER_CODE * index + HOLDS_PER_CODE - 1
             readings.append(float(held[sample]) if sample < len(held) else None)
         return readings
 

@@ -10,10 +10,13 @@ Vdd     vdd    0      {vdd}
 .include bench/pirsh_pins.inc
 .include bench/op_aid.inc
 
-* Code 32 holds through the lead-in to 5.05 us, code 63 to 6.05 us and
-* code 0 after that. Each code is read at the second hold it spans.
-Vt5     t5     0      pwl(0 {vdd} 6.05u {vdd} 6.051u 0)
-Vtl     tl     0      pwl(0 0 5.05u 0 5.051u {vdd} 6.05u {vdd} 6.051u 0)
+* Code 32 holds through the lead-in and two more periods, code 63 for the
+* two after and code 0 after that. Each code is read at the second hold it
+* spans.
+.param to63={(lead_in+2)*period+50n} to0={(lead_in+4)*period+50n}
+.csparam stop={(lead_in+6)*period+100n}
+Vt5     t5     0      pwl(0 {vdd} {to0} {vdd} {to0+1n} 0)
+Vtl     tl     0      pwl(0 0 {to63} 0 {to63+1n} {vdd} {to0} {vdd} {to0+1n} 0)
 Rt5     t5     trim5  1k
 Rt4     tl     trim4  1k
 Rt3     tl     trim3  1k
@@ -31,8 +34,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-save v(clk) v(outp) v(outn) v(vcm)
-tran 0.1n 7.1u 0 2n
-wrdata trimrange.dat v(clk) v(outp) v(outn) v(vcm)
+save v(clk) v(outp) v(outn) v(vcm) v(lead)
+tran 0.1n $&stop 0 2n
+wrdata trimrange.dat v(clk) v(outp) v(outn) v(vcm) v(lead)
 .endc
 .end

@@ -5,22 +5,23 @@
 import os
 from pathlib import Path
 
-from pirsh.records import held_record
+from pirsh.records import held_record, lead_in
 
-LEAD_IN = 8
 
-# held-sample index read for each code, the second hold of each segment
-READ = {32: 9, 63: 11, 0: 13}
+# held sample read for each code after the lead-in, the second hold of each
+# segment
+READ = {32: 1, 63: 3, 0: 5}
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    _, _, held, held_common = held_record(
+    data, _, held, held_common = held_record(
         Path(os.environ["SIGNOFF_DIR"]) / "trimrange.dat", vdd)
-    if len(held) <= max(READ.values()):
+    first = lead_in(data)
+    if len(held) <= first + max(READ.values()):
         raise SystemExit(f"only {len(held)} held samples")
 
-    offset = {code: held[index] for code, index in READ.items()}
+    offset = {code: held[first + index] for code, index in READ.items()}
     up = offset[63] - offset[32]
     down = offset[0] - offset[32]
     if up * down >= 0:
@@ -29,7 +30,7 @@ def main():
     print(f"reach_down_mv = {abs(down) * 1e3:.3f}")
     print(f"offset_mid_mv = {offset[32] * 1e3:.3f}")
     print(f"step_mv = {abs(up - down) / 63 * 1e3:.4f}")
-    print(f"cm_error_mv = {abs(held_common[LEAD_IN]) * 1e3:.3f}")
+    print(f"cm_error_mv = {abs(held_common[first]) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

@@ -14,10 +14,10 @@
 * replica gate bias
 * The gates sit one master Vsg and one input-device Vsg below vdd, which keeps
 * the replica tail near the OTA tail's Vsd at every corner. iref through XRoff
-* sets the gate offset Voff, 67 mV at tt.
+* sets the gate offset Voff, 56 mV at tt.
 XMg1    gtop   gtop   vdd    vdd    sg13_hv_pmos  w=10u  l=1u
 XMg2    gate   gate   gtop   gtop   sg13_hv_pmos  w=16u  l=0.5u  ng=2
-XRoff   gate   iref   vss           rppd          w=1u  l=25.2u
+XRoff   gate   iref   vss           rppd          w=1u  l=21.2u
 
 * input replica
 * One finger of each input device on a tail cut by input_fingers runs at the

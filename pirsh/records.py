@@ -41,6 +41,25 @@ def held_record(path, vdd):
     return data, edges, held, sample_at(t, common, edges)
 
 
+def lead_in(data, name="v(lead)"):
+    """Lead-in of a record in clock periods, from the vector the deck writes.
+
+    The vector must be present, constant and a positive whole number, so a
+    record from a deck without it, or a garbled one, raises.
+    """
+    if name not in data:
+        raise ValueError(f"vector {name} missing from the record")
+    values = np.asarray(data[name], dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError(f"vector {name} is empty or not finite")
+    count = float(values[0])
+    if np.any(np.abs(values - count) > 1e-6):
+        raise ValueError(f"vector {name} is not constant")
+    if count < 1 or abs(count - round(count)) > 1e-6:
+        raise ValueError(f"lead-in of {count:g} periods is not a positive whole number")
+    return int(round(count))
+
+
 def worst_error(measured, expected):
     """Largest magnitude of measured minus expected, element by element."""
     measured = np.asarray(measured, dtype=float)

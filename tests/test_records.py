@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from pirsh.records import (held_record, held_samples, phase_windows, rail_margin, ready_time,
+from pirsh.records import (held_record, held_samples, lead_in, phase_windows, rail_margin, ready_time,
                            startup_figures, window_mean, worst_error)
 
 
@@ -235,3 +235,19 @@ def test_startup_figures_garbled():
     # a CM that never settles is not ready
     with pytest.raises(ValueError):
         startup_figures(ramp_record(lambda t: 0.1 + 0.0 * t), 3.3, 5e-3)
+
+
+def test_lead_in_from_record():
+    assert lead_in({"v(lead)": np.full(5, 8.0)}) == 8
+    assert lead_in({"v(lead)": np.full(5, 16.0)}) == 16
+
+
+@pytest.mark.parametrize("values", [[8.0, 8.0, 9.0], [0.0, 0.0], [7.5, 7.5], [np.nan], []])
+def test_lead_in_garbled(values):
+    with pytest.raises(ValueError):
+        lead_in({"v(lead)": np.array(values)})
+
+
+def test_lead_in_missing():
+    with pytest.raises(ValueError, match="missing"):
+        lead_in({"v(clk)": np.zeros(3)})
