@@ -57,12 +57,16 @@ XMfo    tail   fdio   vdd    vdd    sg13_hv_pmos  w=24u   l=0.5u  ng=12
 * An integrator sets the fast pair's tail current, and with it the part of
 * the OTA tail that the fast path supplies at zero CM error. Its DC gain
 * takes out the CM error that mismatch leaves in the fast path and the OTA.
+* Its zero sits near 0.5 MHz, a sixth of the CM loop crossover. A third of
+* its capacitance goes to vdd, so that sint rises with the supply to near
+* its working level and start-up does not wait for the slow path to slew.
 XMst    stail  vbp    vdd    vdd    sg13_hv_pmos  w=1u    l=2.5u
 XMss    sdio   sense  stail  stail  sg13_hv_pmos  w=40u   l=4u    ng=4
 XMsr    sint   vcm    stail  stail  sg13_hv_pmos  w=40u   l=4u    ng=4
 XMsd    sdio   sdio   vss    vss    sg13_hv_nmos  w=2u    l=16u
 XMso    sint   sdio   vss    vss    sg13_hv_nmos  w=2u    l=16u
-XCint   sint   vss    cap_cmim  w=32u  l=32u
+XCint   sint   vss    cap_cmim  w=26u  l=26u
+XCinv   vdd    sint   cap_cmim  w=18u  l=18u
 
 * wire loads, removed once drawn
 XCws    sense  vss    cparasitic  c=20f
