@@ -18,14 +18,14 @@ echo "stb_cm_error_mv = $&cm_mv"
 * differential, voltage then current
 alter vbrp ac = 0.5
 alter vbrn ac = -0.5
-ac dec 20 10 1g
+ac dec 20 1 1g
 let dm_vo = v(drvp) - v(drvn)
 let dm_vl = v(outp) - v(outn)
 alter vbrp ac = 0
 alter vbrn ac = 0
 alter iinp ac = 0.5
 alter iinn ac = -0.5
-ac dec 20 10 1g
+ac dec 20 1 1g
 let dm_io = i(vbrp) - i(vbrn)
 
 * common mode, voltage then current
@@ -33,14 +33,14 @@ alter iinp ac = 0
 alter iinn ac = 0
 alter vbrp ac = 0.5
 alter vbrn ac = 0.5
-ac dec 20 10 1g
+ac dec 20 1 1g
 let cm_vo = v(drvp) + v(drvn)
 let cm_vl = v(outp) + v(outn)
 alter vbrp ac = 0
 alter vbrn ac = 0
 alter iinp ac = 0.5
 alter iinn ac = 0.5
-ac dec 20 10 1g
+ac dec 20 1 1g
 let cm_io = i(vbrp) + i(vbrn)
 
 let dm_vo_re = real(ac1.dm_vo)
