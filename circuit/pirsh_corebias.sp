@@ -8,8 +8,8 @@
 XMbp    ib1    ib1    vdd    vdd    sg13_hv_pmos  w=10u   l=1u
 
 * class-AB bias, PMOS side, 10 uA from ib2
-* Diodes are the output PMOS and floating PMOS at their own densities, so
-* the translinear loops set 100 uA in the output stage.
+* Diodes are scaled copies of the output and floating devices, so the
+* translinear loops set the output stage's quiescent current.
 XMap1   pst    pst    vdd    vdd    sg13_hv_pmos  w=4u    l=0.5u
 XMap2   ib2    ib2    pst    vdd    sg13_hv_pmos  w=4.6u  l=0.5u
 

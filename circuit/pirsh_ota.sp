@@ -6,7 +6,7 @@
 + vbp vbl vbpc vbnc vbn vabp vabn
 
 * input pair and tail
-* The fixed tail gives 150 uA and the CMFB adds about 75 uA at the tail node.
+* The fixed tail gives 160 uA and the CMFB's fast path about 50 uA more.
 * The pair runs near weak inversion because its drain noise over gm squared,
 * not its gm alone, sets the in-band noise once Cc follows gm1.
 XMtail  tail   vbp    vdd    vdd    sg13_hv_pmos  w=160u  l=1u    ng=16
@@ -32,15 +32,15 @@ XMpcp   gpp    vbpc   pcp    vdd    sg13_hv_pmos  w=480u  l=1u    ng=48
 XMpcn   gpn    vbpc   pcn    vdd    sg13_hv_pmos  w=480u  l=1u    ng=48
 
 * floating class-AB control
-* Each carries half the branch current, at the density of its bias diode.
+* The pair shares the branch current, about 80 and 50 uA at tt.
 XMabpp  gnp    vabp   gpp    vdd    sg13_hv_pmos  w=30u   l=0.5u  ng=3
 XMabnp  gpp    vabn   gnp    vss    sg13_hv_nmos  w=15u   l=0.5u  ng=2
 XMabpn  gnn    vabp   gpn    vdd    sg13_hv_pmos  w=30u   l=0.5u  ng=3
 XMabnn  gpn    vabn   gnn    vss    sg13_hv_nmos  w=15u   l=0.5u  ng=2
 
 * class-AB output stage
-* 100 uA quiescent. Short channels keep the output conductance within
-* 3 dB of its mid-rail value at 0.55 V from either rail.
+* 75 to 90 uA quiescent. Short channels keep the output conductance
+* within 3 dB of its mid-rail value at 0.55 V from either rail.
 XMopp   outp   gpp    vdd    vdd    sg13_hv_pmos  w=40u   l=0.5u  ng=5
 XMonp   outp   gnp    vss    vss    sg13_hv_nmos  w=18u   l=0.5u  ng=2
 XMopn   outn   gpn    vdd    vdd    sg13_hv_pmos  w=40u   l=0.5u  ng=5
@@ -48,7 +48,7 @@ XMonn   outn   gnn    vss    vss    sg13_hv_nmos  w=18u   l=0.5u  ng=2
 
 * cascode compensation
 * Cc is 6.5 pF a side, split between the NMOS and PMOS cascode sources. Its
-* size trades in-band noise against the slew of the 228 uA tail.
+* size trades in-band noise against the slew of the 215 uA tail.
 XCcp    outp   foldp  cap_cmim  w=46.5u  l=46.5u
 XCcp2   outp   pcp    cap_cmim  w=46.5u  l=46.5u
 XCcn    outn   foldn  cap_cmim  w=46.5u  l=46.5u

@@ -6,10 +6,10 @@
 
 * input stage of pirsh_ota
 * The replica copies these, so they must follow the OTA's own sizes. The tail
-* width stands for the whole tail current, the fixed tail's 150 uA and the
+* width stands for the whole tail current, the fixed tail's 160 uA and the
 * CMFB's share, in 10 uA fingers of the master device.
 .param input_width=480u  input_length=0.5u  input_fingers=48
-.param tail_width=228u   tail_length=1u
+.param tail_width=216u   tail_length=1u
 
 * replica gate bias
 * The gates sit one master Vsg and one input-device Vsg below vdd, which keeps

@@ -10,7 +10,10 @@ specification and the plan. The table below lists each fault they could show
 with a concrete case, how the plan was changed, and the test or run that now
 covers it. A second reading of the plan against the specification added
 finding 13, and the first simulations of the whole macro added findings 14
-and 15.
+and 15. A review of the first circuit added findings 16 to 20, and a
+reviewer who had no part in the redesign of the OTA and CMFB, and had only
+the specification, the plan and the changed netlists, added findings 21
+and 22.
 No limit of the specification was eased by any fix.
 
 2. Findings
@@ -66,7 +69,8 @@ The findings are listed with their severity, the fix and the covering run.
      - vcm within 10 mV of vdd/2, CM error within 5 mV, and the OTA keeps
        its gain within 6 dB at 0.50 V from the rails.
      - Rows gain_drop_055 and gain_drop_050 (bench swing). The thd run at
-       ss_cold with vcm 10 mV high is not run yet and is listed as pending.
+       ss_cold with vcm 10 mV high, outside CI by make crossings, in
+       doc/crossings.rst.
    * - 6
      - With a fixed unit current, gm1 rises 15 to 21 % at ff_cold, so the
        trim reach fell below 15 mV.
@@ -142,11 +146,101 @@ The findings are listed with their severity, the fix and the covering run.
        amplifier's transconductance of about 370 uS. Over 20 samples the
        held CM was up to 14.9 mV from vcm.
      - serious
-     - The sink replica is four fingers. A CM error amplifier with DC gain
-       is still needed, and the case stands open.
+     - Fixed with finding 17. A slow integrating CM path gives the loop its
+       DC gain.
      - Row cm_error_trim, 20 mismatch samples at tt.
 
-3. Found sound
+3. Review of the first circuit
+=============================
+
+The first circuit was read with the specification and the plan, and its
+benches were run with per-device noise, operating points at the four
+corners and short transients. The redesigned OTA and CMFB were then read by
+a reviewer who had no part in the change, who ran operating points, both
+loop gains, gain against output level, .noise, trim reach, settling and
+power-up transients on decks of its own, with ideal switches in place of
+the sampler and clock generator. Each case is listed below with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - Noise 210 to 218 uV at 85 C against 150 uV, with 197 uV from the OTA
+       at ss_hot. The sinks and loads together had 2.3 times gm1, and a
+       shelf of cascode noise above 50 MHz held 47 % of the power.
+     - serious
+     - Sinks and loads with 4 um channels, whose drain noise is 2.3 times
+       lower than at 1 um for the same headroom. Input pair of 480 um near
+       weak inversion with Cc of 6.5 pF a side. Cascodes of 240 and 480 um
+       on 130 uA branches, and 0.5 pF at each class-AB gate, which lower
+       and shorten the shelf. Output devices at 0.5 um and 75 to 90 uA.
+       The macro takes 2.81 mW at tt.
+     - Rows noise and noise_ota at every corner, with the noise bench's
+       breakdown by device group. Bench noise at the crossings.
+   * - 17
+     - CM error 0.6 to 14.9 mV over 20 mismatch samples, because a
+       mismatch current at the folding nodes passed to the output through
+       the 325 to 431 uS of a diode-loaded CM amplifier.
+     - serious
+     - Two CM paths into the OTA tail. A fast diode-loaded pair sets the
+       loop bandwidth, and a slow integrator sets the fast pair's tail
+       current, which gives the loop its DC gain. The integrator's zero
+       sits near 0.5 MHz, and the CM margin is 78 deg or more. A shorted
+       switch on the sense node takes back the charge of the sharing
+       switches.
+     - Rows cm_error_trim, cm_error_hold, pm_cmfb and cm_loop_sign, and the
+       planted fault cm_integrator_swapped.
+   * - 18
+     - At ss_hot with a full-scale input, the input switch's charge drove
+       the floating bottom plate 95 mV above vdd, and the hold began 0.63 V
+       the wrong way.
+     - minor
+     - Half-size dummy switches on the plate side, the PMOS well back at
+       vdd as phi1e opens, and phi1b aligned with the fall of phi1.
+     - Row plate_margin (bench plates) at every corner.
+   * - 19
+     - The start-up bench held vcm, clk and the trim pins at full level while
+       vdd ramped, and read only the output CM.
+     - minor
+     - The references ramp with vdd through their source impedances, and
+       the bench reads a held differential level and the supply current.
+     - Rows startup, startup_level and startup_supply at every corner, and
+       one 100 us ramp outside CI in doc/startup_slow_ramp.rst.
+   * - 20
+     - The trim unit current was a fixed mirror, so the step grew 21 % from
+       -20 to 85 C and the drift stretch row stood at 1.89 of 2 mV.
+     - minor
+     - The unit current is the difference current of a replica pair of
+       input fingers, times a fixed offset from ib3 in rppd.
+     - Rows trim_reach_up and trim_reach_down at every corner, and the
+       drift stretch row.
+   * - 21
+     - With the integrator's capacitor at 0 V after a supply ramp, the fast
+       path had no tail current, the output CM ran to vdd, the summing
+       nodes followed it through Cf in each hold and cut off the input
+       pair, and the CM came within 5 mV only after 8 to 10.5 us.
+     - serious
+     - A third of the integrator's capacitance goes to vdd, so that its
+       output rises with the supply to near its working level. Start-up
+       now takes 3.6 to 5.6 us.
+     - Row startup at every corner, and the slow ramp outside CI.
+   * - 22
+     - A static hold-phase bench whose summing and sense nodes are tied by
+       1 Gohm alone settles at ss_cold in the latched state of finding 21,
+       and its loop gain reads -220 dB.
+     - minor
+     - The static benches hold the summing-node CM at vcm and tie only
+       the differential level through the outputs, and a latched
+       operating point fails a row of its own.
+     - Row cm_error_hold (bench stb), which reads the static CM error.
+
+4. Found sound
 ==============
 
 The reviewers found these sound: the sign and gain of the charge transfer,
@@ -156,3 +250,14 @@ ss_cold, the hold-loop phase margin estimate, the sampled-noise estimate,
 charge injection made signal-independent, recovery from an overrange input,
 the separation of the harmonics of bin 31 in a 64-point record, and the hand
 over to the SAR at the rising edge of clk.
+
+The review of the first circuit found sound the switched PMOS well, the
+clock phases, the class-AB quiescent current, a bias with no zero-current
+state, and benches that feed every pin through the plan's source impedance.
+The reviewer of the redesign found sound the headroom of every device of
+the folded cascode and the CMFB at the four corners and the crossings, the
+gain within 2.2 dB of mid-rail at 0.55 V from either rail, the sign of both
+CM paths, the CM control range against mismatch, phase margins of 74.9 to
+76.7 deg (hold) and 80 to 82 deg (CM), both cascodes on through a full
+slew, the OTA noise below its 130 uV share, the trim reach, and a bias with
+no zero-current state.

@@ -2,9 +2,10 @@
 pirsh design failures
 =======================
 
-Each failure met while the first circuit was brought up at the typical
-corner is listed with its cause and its fix. All were found in schematic
-simulations with ``signoff sim``.
+Each failure met while the circuit was brought up is listed with its cause
+and its fix. All were found in schematic simulations with ``signoff sim``,
+the first ten at the typical corner on the first circuit and the rest during
+the noise and CM redesign at the four corners.
 
 1. Hold loop with positive feedback
 ===================================
@@ -109,3 +110,81 @@ is now four fingers at 40 uA. That took the spread of the static CM error
 over 20 samples from 8.3 to 5.7 mV sigma in the stb bench. The rest comes
 mostly from the error amplifier's small diodes, and the CM row under
 mismatch stays in the open list.
+
+11. Channel noise of the short HV devices
+=========================================
+
+The first noise redesign gave the folding sinks and PMOS loads 1 um channels
+at a gm/Id near 4, and they still gave 49 % of the OTA's noise power at
+ff_cold and 85 C. A .noise run of single devices showed why: at 1 um the
+sg13_hv NMOS carries a drain noise of 4kT gamma gm with gamma
+near 2, and it needs the same 0.45 to 0.55 V of Vds to saturate as a 4 um
+device of the same current. The sinks and loads now have 4 um channels,
+with about 2.3 times less drain noise for the same headroom.
+
+12. Gain drop from long output devices
+======================================
+
+Output devices with 1 um channels raised the mid-rail gain to 107 dB, while
+the output conductance at 0.55 V from a rail rose two to four times, so the
+gain fell 10.9 dB there at ss_hot against the 3 dB row. The output devices
+are back at 0.5 um, whose conductance changes less over the swing, and the
+PMOS is wide enough that it keeps 0.2 V above its knee at 0.55 V from vdd.
+The drop is now 2.3 dB at ss_hot.
+
+13. Noise shelf of the cascode compensation
+===========================================
+
+With 0.5 um output devices the OTA's noise rose again, to 174 uV at
+ff_cold and 85 C, with 111 uV of it from 150 to 500 MHz. The stronger
+output stage had moved the pole pair that ends the shelf of the cascode
+compensation up in frequency. A 0.5 pF capacitor at each class-AB gate
+brings it back down, and wider cascodes on 130 uA branches lower the
+shelf, for 119 uV at the same corner.
+
+14. Power at the limit
+======================
+
+The first complete redesign took 2.98 to 3.02 mW at tt against the 3 mW
+row, with 20 uA of the CM path's steered current dumped to ground and
+135 uA of quiescent current in each output device. The output stage now
+runs at 100 uA, the branch currents at 130 uA, and the slow CM path sets
+the fast path's tail current instead of steering a current of its own, so
+the macro takes 2.81 mW.
+
+15. CM integrator saturated in operation
+========================================
+
+The first slow CM path steered up to 20 uA into the OTA tail and held the
+static CM error below 1 mV, but in the transient benches it sat at one end
+of its range and the held CM stayed 6.8 mV from vcm at ss_cold. Its
+centre depended on a tail current that differs between the static hold
+and the clocked macro. The integrator now sets the tail current of the fast
+path, whose range runs from zero to twice its nominal 62 uA.
+
+16. Offset of the CM integrator
+===============================
+
+With the integrator's output at the gate of the steering pair, about 1 V
+below its mirror diode, the channel-length modulation of its input pair
+held the static CM 2.4 mV from vcm at every corner. The integrator now
+drives a device of the same density as its own mirror diode, so both drains
+sit within 15 mV of each other and the offset is below 0.2 mV.
+
+17. CM offset from the sense node's switches
+============================================
+
+In hold the sense node sat 2.9 mV below the output CM at ff_cold, because
+the two sharing switches leave half their channel charge on it as phi1
+falls, and the integrator nulls the sense node, not the output. A shorted
+switch of the same size on the opposite phases now takes that charge back,
+and the held CM error fell from 3.7 to 2.4 mV at ff_cold.
+
+18. Slow start-up through the CM integrator
+===========================================
+
+With the integrator's 1.5 pF all to ground, its output started at 0 V after
+the supply ramp and slewed at 0.27 V/us to its working level near 1.1 V,
+and the start-up row took 9.6 us at ss_hot against 10 us. A third of the
+capacitance now goes to vdd, so the output rises with the supply to within
+about 0.15 V of its working level, and start-up takes 5.6 us at ss_hot.
