@@ -21,22 +21,26 @@ CORNER ?= tt
 bench:
 	$(SIGNOFF) sim signoff/pirsh.toml $(BENCH) --corner $(CORNER)
 
-# One 100 us supply ramp at tt, too long for CI. The bench and configuration
-# are scratch copies under build/, and the result, failed or not, lands in doc/.
+# One 100 us supply ramp at tt, too long for CI (about 20 minutes). The bench
+# and configuration are scratch copies under build/, and the result, failed
+# or not, lands in doc/.
 SLOW := build/startup_slow
 startup-slow:
 	mkdir -p $(SLOW)
+	git describe --always --dirty > $(SLOW)/commit
+	date -u +%Y-%m-%d > $(SLOW)/date
 	sed -e 's/^\.param ramp=1u$$/.param ramp=100u/' \
 	    -e 's/^foreach code 0 32 63$$/foreach code 32/' bench/startup.sp > $(SLOW)/startup.sp
 	sed -e 's|"bench/startup\.sp"|"$(SLOW)/startup.sp"|' \
 	    -e 's|bench/startup_post\.py"|bench/startup_post.py 32"|' \
-	    -e 's/^minutes\( *\)= 15$$/minutes\1= 60/' signoff/pirsh.toml > $(SLOW)/pirsh.toml
+	    -e 's/^minutes\( *\)= 15$$/minutes\1= 120/' signoff/pirsh.toml > $(SLOW)/pirsh.toml
 	grep -q '^\.param ramp=100u$$' $(SLOW)/startup.sp
 	grep -q '^foreach code 32$$' $(SLOW)/startup.sp
 	grep -q 'startup_post.py 32"' $(SLOW)/pirsh.toml
-	-$(SIGNOFF) sim $(SLOW)/pirsh.toml startup --corner tt --out $(SLOW)/run
+	$(SIGNOFF) sim $(SLOW)/pirsh.toml startup --corner tt --out $(SLOW)/run | tee $(SLOW)/sim.log
 	$(PYTHON) -m pirsh.ramp_table $(SLOW)/run/spec/startup/tt/post.log doc/startup_slow_ramp.rst \
-	    "It was made by make startup-slow at commit $$(git describe --always --dirty) on $$(date -u +%Y-%m-%d)."
+	    "It was made by make startup-slow at commit $$(cat $(SLOW)/commit) on $$(cat $(SLOW)/date)." \
+	    $(SLOW)/sim.log
 
 test:
 	$(PYTHON) -m pytest -q tests

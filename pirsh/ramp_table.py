@@ -93,9 +93,14 @@ def failure(reason, run):
 
 
 def main(arguments):
-    """Write the table, or the failure of the run, and fail with the run."""
-    if len(arguments) != 3:
-        raise SystemExit("usage: python3 -m pirsh.ramp_table POST_LOG OUTPUT RUN_SENTENCE")
+    """Write the table, or the failure of the run, and fail with the run.
+
+    The arguments are the post log, the output, the sentence naming the
+    run, and optionally the log of the signoff command, whose verdict on the
+    startup row explains a run that left no post log.
+    """
+    if len(arguments) not in (3, 4):
+        raise SystemExit("usage: python3 -m pirsh.ramp_table POST_LOG OUTPUT RUN_SENTENCE [SIM_LOG]")
     log, output, run = (Path(arguments[0]), Path(arguments[1]), arguments[2])
     try:
         if not log.is_file():
@@ -106,6 +111,11 @@ def main(arguments):
         ending = log.read_text().strip().splitlines()[-1:] if log.is_file() else []
         if ending:
             reason += f" (the log ends with {ending[0].strip()})"
+        if len(arguments) == 4 and Path(arguments[3]).is_file():
+            verdicts = [line.strip() for line in Path(arguments[3]).read_text().splitlines()
+                        if line.startswith("row startup,")]
+            if verdicts:
+                reason += f" ({verdicts[0]})"
         output.write_text(failure(reason, run))
         raise SystemExit(f"run recorded as failed: {reason}") from None
     output.write_text(text)

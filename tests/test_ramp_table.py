@@ -65,3 +65,15 @@ def test_main_records_a_failed_run(tmp_path):
         main([str(log), str(output), RUN])
     text = output.read_text().replace("\n", " ")
     assert "ready_us" in text and "still outside" in text
+
+
+def test_main_quotes_the_verdict_of_a_run_that_timed_out(tmp_path):
+    output = tmp_path / "table.rst"
+    sim = tmp_path / "sim.log"
+    sim.write_text("row startup_level, not measured: 1 of 1 runs gave no value\n"
+                   "row startup, not measured: ngspice had not finished after 60 minutes\n")
+    with pytest.raises(SystemExit):
+        main([str(tmp_path / "missing.log"), str(output), RUN, str(sim)])
+    text = output.read_text().replace("\n", " ")
+    assert "had not finished after 60 minutes" in text
+    assert "startup_level" not in text
