@@ -142,10 +142,11 @@ def startup_figures(data, vdd, band):
     """Figures of a supply-ramp record holding at least STARTUP_VECTORS.
 
     ready is the time from the supply's 90 % point until every held output
-    CM stays within band of vcm. common, level and expected are the held
-    CM error, the held differential output and the input level v(dif) at
-    the last rising clk edge, and supply is the mean current drawn from vdd
-    over the clock period that ends there.
+    CM stays within band of vcm. common and level are the held CM error and
+    the held differential output at the last rising clk edge, expected is
+    the input level v(dif) at the fall of clk that began that hold, where
+    the sample was taken, and supply is the mean current drawn from vdd over
+    the clock period that ends at that edge.
     """
     missing = [name for name in STARTUP_VECTORS if name not in data]
     if missing:
@@ -158,10 +159,14 @@ def startup_figures(data, vdd, band):
     edges, held = held_samples(t, data["v(clk)"], common, vdd / 2)
     if len(edges) < 2 or edges[-2] < ramped[0]:
         raise ValueError("no whole clock period after the supply ramp")
+    sampled = crossings(t, data["v(clk)"], vdd / 2, "fall")
+    sampled = sampled[(sampled > edges[-2]) & (sampled < edges[-1])]
+    if len(sampled) != 1:
+        raise ValueError("no single fall of clk in the last clock period")
     figures = {
         "common": float(held[-1]),
         "level": float(sample_at(t, data["v(outp)"] - data["v(outn)"], edges[-1:])[0]),
-        "expected": float(sample_at(t, data["v(dif)"], edges[-1:])[0]),
+        "expected": float(sample_at(t, data["v(dif)"], sampled)[0]),
         "supply": window_mean(t, -data["i(vdd)"], edges[-2], edges[-1]),
     }
 

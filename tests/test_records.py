@@ -215,6 +215,14 @@ def test_startup_figures_known_record():
     assert figures["supply"] == pytest.approx(790e-6, rel=2e-3)
 
 
+def test_startup_figures_read_the_input_where_it_was_sampled():
+    record = ramp_record(lambda t: 0.2 * np.exp(-t / 0.6e-6))
+    # an input still rising at 0.1 V/us is sampled at the clk fall at 5.75 us
+    record["v(dif)"] = 0.1e6 * record["time"]
+    figures = startup_figures(record, 3.3, 5e-3)
+    assert figures["expected"] == pytest.approx(0.575, abs=1e-4)
+
+
 def test_startup_figures_signs():
     figures = startup_figures(ramp_record(lambda t: -0.2 * np.exp(-t / 0.5e-6)), 3.3, 5e-3)
     assert figures["common"] < 0
