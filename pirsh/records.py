@@ -177,3 +177,49 @@ def startup_figures(data, vdd, band):
         raise ValueError(f"{error}; held {figures['level']:+.4f} V, "
                          f"supply {figures['supply'] * 1e6:.1f} uA") from None
     return figures
+
+
+PLATE_VECTORS = ("v(clk)", "v(dif)", "v(vcm)", "v(xdut.phi1e)", "v(xdut.phi2)",
+                 "v(xdut.xsamp.bottomp)", "v(xdut.xsamp.bottomn)", "v(xdut.sump)", "v(xdut.sumn)")
+
+
+def plate_figures(data, vdd, full_scale):
+    """Bottom-plate margins and OTA input CM of a record holding PLATE_VECTORS.
+
+    Each window runs from a fall of phi1e to the next fall of phi2, and its
+    sample must be at least full_scale in magnitude. Returns the least
+    distance of either plate inside the rails over the windows of each sign
+    of the input (keys 1 and -1), negative where a plate goes beyond a rail,
+    and under "input_cm" the OTA input CM against vcm at the rising clk
+    edge of each hold, the largest in magnitude with its sign. Also returns
+    one (start, end, level, margins, common) tuple a window under "windows".
+    """
+    missing = [name for name in PLATE_VECTORS if name not in data]
+    if missing:
+        raise ValueError(f"vectors {missing} missing from the record")
+    t = data["time"]
+    windows = phase_windows(t, data["v(xdut.phi1e)"], data["v(xdut.phi2)"], vdd / 2)
+    handed = crossings(t, data["v(clk)"], vdd / 2, "rise")
+
+    figures = {"input_cm": 0.0, "windows": []}
+    for start, end in windows:
+        level = float(sample_at(t, data["v(dif)"], [start])[0])
+        if abs(level) < full_scale:
+            raise ValueError(f"input {level:+.3f} V at {start:g} s is not full scale")
+        sign = 1 if level > 0 else -1
+        margins = [rail_margin(t, data[plate], start, end, 0.0, vdd)
+                   for plate in ("v(xdut.xsamp.bottomp)", "v(xdut.xsamp.bottomn)")]
+        figures[sign] = min(figures.get(sign, float("inf")), *margins)
+
+        # OTA input CM where the SAR takes the sample
+        edge = handed[(handed > start) & (handed < end)]
+        if len(edge) != 1:
+            raise ValueError(f"no single rising clk edge in the hold ending at {end:g} s")
+        sums = sample_at(t, data["v(xdut.sump)"], edge)[0] + sample_at(t, data["v(xdut.sumn)"], edge)[0]
+        common = float(sums / 2 - sample_at(t, data["v(vcm)"], edge)[0])
+        if abs(common) > abs(figures["input_cm"]):
+            figures["input_cm"] = common
+        figures["windows"].append((start, end, level, margins, common))
+    if 1 not in figures or -1 not in figures:
+        raise ValueError("the record needs a full-scale sample of each sign")
+    return figures

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from pirsh.records import (held_record, held_samples, phase_windows, rail_margin, ready_time,
-                           startup_figures, window_mean, worst_error)
+from pirsh.records import (held_record, held_samples, phase_windows, plate_figures, rail_margin,
+                           ready_time, startup_figures, window_mean, worst_error)
 
 
 def square_clock(t, period=500e-9, high=3.3):
@@ -243,3 +243,67 @@ def test_startup_figures_garbled():
     # a CM that never settles is not ready
     with pytest.raises(ValueError):
         startup_figures(ramp_record(lambda t: 0.1 + 0.0 * t), 3.3, 5e-3)
+
+
+def plate_record(kicks, offsets=(0.02, -0.03, 0.01)):
+    """Three sampled periods of a 2.97 V macro, +1.8 V, -1.8 V and +1.8 V.
+
+    phi1e falls at 250 ns into each period and phi2 at 500 ns, and the
+    plate that held the high side is kicked by kicks[k] V in the gap before
+    hold k. The summing nodes sit offsets[k] V from vcm in hold k.
+    """
+    t = np.linspace(0, 1.55e-6, 15501)
+    phase = t % 500e-9
+    period = np.minimum((t // 500e-9).astype(int), 2)
+    sign = np.where(period == 1, -1.0, 1.0)
+    early = np.where(phase < 250e-9, 2.97, 0.0)
+    hold = np.where((phase >= 255e-9) | ((phase < 2e-9) & (t > 1e-9)), 2.97, 0.0)
+    clock = np.where(phase < 250e-9, 2.97, 0.0)
+    vcm = np.full_like(t, 1.485)
+    kicked = 2.385 + np.array(kicks)[period]
+    high = np.where(phase < 250e-9, 2.385, np.where(phase < 255e-9, kicked, 1.485))
+    low = np.where(phase < 250e-9, 0.585, 1.485)
+    held = np.clip(((t - 250e-9) // 500e-9).astype(int), 0, 2)
+    offset = np.array(offsets)[held]
+    return {"time": t, "v(clk)": clock, "v(dif)": 1.8 * sign, "v(vcm)": vcm,
+            "v(xdut.phi1e)": early, "v(xdut.phi2)": hold,
+            "v(xdut.xsamp.bottomp)": np.where(sign > 0, high, low),
+            "v(xdut.xsamp.bottomn)": np.where(sign > 0, low, high),
+            "v(xdut.sump)": vcm + offset, "v(xdut.sumn)": vcm + offset}
+
+
+def test_plate_figures_known_record():
+    # 0.68 V kicks the high plate 95 mV above the 2.97 V rail in the first hold
+    figures = plate_figures(plate_record([0.68, 0.3, 0.1]), 2.97, 1.7)
+    assert figures[1] == pytest.approx(-0.095, abs=1e-6)
+    assert figures[-1] == pytest.approx(2.97 - 2.385 - 0.3, abs=1e-6)
+    assert figures["input_cm"] == pytest.approx(-0.03, abs=1e-6)
+    assert len(figures["windows"]) == 3
+
+
+def test_plate_figures_worst_in_either_order():
+    first = plate_figures(plate_record([0.68, 0.3, 0.1]), 2.97, 1.7)
+    last = plate_figures(plate_record([0.1, 0.3, 0.68]), 2.97, 1.7)
+    assert first[1] == pytest.approx(last[1])
+    assert last[1] == pytest.approx(-0.095, abs=1e-6)
+    rising = plate_figures(plate_record([0.1, 0.1, 0.1], (0.01, -0.02, 0.04)), 2.97, 1.7)
+    assert rising["input_cm"] == pytest.approx(0.04, abs=1e-6)
+    falling = plate_figures(plate_record([0.1, 0.1, 0.1], (0.04, -0.02, 0.01)), 2.97, 1.7)
+    assert falling["input_cm"] == pytest.approx(0.04, abs=1e-6)
+
+
+def test_plate_figures_garbled():
+    record = plate_record([0.1, 0.1, 0.1])
+    del record["v(xdut.sumn)"]
+    with pytest.raises(ValueError):
+        plate_figures(record, 2.97, 1.7)
+    # a sample short of full scale
+    record = plate_record([0.1, 0.1, 0.1])
+    record["v(dif)"] = record["v(dif)"] / 2
+    with pytest.raises(ValueError):
+        plate_figures(record, 2.97, 1.7)
+    # one sign only
+    record = plate_record([0.1, 0.1, 0.1])
+    record["v(dif)"] = np.abs(record["v(dif)"])
+    with pytest.raises(ValueError):
+        plate_figures(record, 2.97, 1.7)
