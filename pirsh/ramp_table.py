@@ -11,8 +11,8 @@ from pathlib import Path
 ROWS = (
     ("ready_us", "time from 90 % of the ramp until the held output CM stays within 5 mV of vcm", "us"),
     ("cm_settled_32_mv", "held output CM error at the end of the record", "mV"),
-    ("level_32_mv", "held differential output for an input of +900 mV", "mV"),
-    ("level_error_mv", "held differential output error", "mV"),
+    ("level_32_mv", "held differential output, input rising with the supply to +900 mV", "mV"),
+    ("level_error_mv", "held output error against the input where it was sampled", "mV"),
     ("supply_ua", "supply current over the last clock period", "uA"),
 )
 
