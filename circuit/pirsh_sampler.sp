@@ -22,7 +22,7 @@ XMp    a     onb     b     well  sg13_hv_pmos  w=400u  l=0.4u   ng=40
 * plate-side dummies
 * Half-size devices on the opposite phases take back the channel charge and
 * gate coupling that the switches leave on the plate. Without them the plate
-* rose 0.6 to 0.9 V above a full-scale input, beyond vdd.
+* rose 0.7 to 1.2 V above a full-scale input, up to 0.27 V beyond vdd.
 XMnd   b     onb     b     vss   sg13_hv_nmos  w=50u   l=0.45u  ng=5
 XMpd   b     on      b     well  sg13_hv_pmos  w=200u  l=0.4u   ng=20
 
