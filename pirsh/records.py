@@ -161,10 +161,11 @@ def startup_figures(data, vdd, band):
     """Figures of a supply-ramp record holding at least STARTUP_VECTORS.
 
     ready is the time from the supply's 90 % point until every held output
-    CM stays within band of vcm. common, level and expected are the held
-    CM error, the held differential output and the input level v(dif) at
-    the last rising clk edge, and supply is the mean current drawn from vdd
-    over the clock period that ends there.
+    CM stays within band of vcm. common and level are the held CM error and
+    the held differential output at the last rising clk edge, expected is
+    the input level v(dif) at the fall of clk that began that hold, where
+    the sample was taken, and supply is the mean current drawn from vdd over
+    the clock period that ends at that edge.
     """
     missing = [name for name in STARTUP_VECTORS if name not in data]
     if missing:
@@ -177,10 +178,14 @@ def startup_figures(data, vdd, band):
     edges, held = held_samples(t, data["v(clk)"], common, vdd / 2)
     if len(edges) < 2 or edges[-2] < ramped[0]:
         raise ValueError("no whole clock period after the supply ramp")
+    sampled = crossings(t, data["v(clk)"], vdd / 2, "fall")
+    sampled = sampled[(sampled > edges[-2]) & (sampled < edges[-1])]
+    if len(sampled) != 1:
+        raise ValueError("no single fall of clk in the last clock period")
     figures = {
         "common": float(held[-1]),
         "level": float(sample_at(t, data["v(outp)"] - data["v(outn)"], edges[-1:])[0]),
-        "expected": float(sample_at(t, data["v(dif)"], edges[-1:])[0]),
+        "expected": float(sample_at(t, data["v(dif)"], sampled)[0]),
         "supply": window_mean(t, -data["i(vdd)"], edges[-2], edges[-1]),
     }
 
@@ -190,4 +195,50 @@ def startup_figures(data, vdd, band):
     except ValueError as error:
         raise ValueError(f"{error}; held {figures['level']:+.4f} V, "
                          f"supply {figures['supply'] * 1e6:.1f} uA") from None
+    return figures
+
+
+PLATE_VECTORS = ("v(clk)", "v(dif)", "v(vcm)", "v(xdut.phi1e)", "v(xdut.phi2)",
+                 "v(xdut.xsamp.bottomp)", "v(xdut.xsamp.bottomn)", "v(xdut.sump)", "v(xdut.sumn)")
+
+
+def plate_figures(data, vdd, full_scale):
+    """Bottom-plate margins and OTA input CM of a record holding PLATE_VECTORS.
+
+    Each window runs from a fall of phi1e to the next fall of phi2, and its
+    sample must be at least full_scale in magnitude. Returns the least
+    distance of either plate inside the rails over the windows of each sign
+    of the input (keys 1 and -1), negative where a plate goes beyond a rail,
+    and under "input_cm" the OTA input CM against vcm at the rising clk
+    edge of each hold, the largest in magnitude with its sign. Also returns
+    one (start, end, level, margins, common) tuple a window under "windows".
+    """
+    missing = [name for name in PLATE_VECTORS if name not in data]
+    if missing:
+        raise ValueError(f"vectors {missing} missing from the record")
+    t = data["time"]
+    windows = phase_windows(t, data["v(xdut.phi1e)"], data["v(xdut.phi2)"], vdd / 2)
+    handed = crossings(t, data["v(clk)"], vdd / 2, "rise")
+
+    figures = {"input_cm": 0.0, "windows": []}
+    for start, end in windows:
+        level = float(sample_at(t, data["v(dif)"], [start])[0])
+        if abs(level) < full_scale:
+            raise ValueError(f"input {level:+.3f} V at {start:g} s is not full scale")
+        sign = 1 if level > 0 else -1
+        margins = [rail_margin(t, data[plate], start, end, 0.0, vdd)
+                   for plate in ("v(xdut.xsamp.bottomp)", "v(xdut.xsamp.bottomn)")]
+        figures[sign] = min(figures.get(sign, float("inf")), *margins)
+
+        # OTA input CM where the SAR takes the sample
+        edge = handed[(handed > start) & (handed < end)]
+        if len(edge) != 1:
+            raise ValueError(f"no single rising clk edge in the hold ending at {end:g} s")
+        sums = sample_at(t, data["v(xdut.sump)"], edge)[0] + sample_at(t, data["v(xdut.sumn)"], edge)[0]
+        common = float(sums / 2 - sample_at(t, data["v(vcm)"], edge)[0])
+        if abs(common) > abs(figures["input_cm"]):
+            figures["input_cm"] = common
+        figures["windows"].append((start, end, level, margins, common))
+    if 1 not in figures or -1 not in figures:
+        raise ValueError("the record needs a full-scale sample of each sign")
     return figures
