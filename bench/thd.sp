@@ -29,7 +29,7 @@ Rinn    inns   inn    100
 
 * A run at reltol 1e-5 gave the same harmonics within 0.1 dB, with the
 * non-harmonic bins at a median of -155 dBc against -133 dBc here.
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
