@@ -13,10 +13,10 @@ Rref    vdd    ibias  10meg
 Cref    vdd    ibias  1p
 
 * lead-in
-* Every transient bench waits lead_in clock periods, the time the CMFB
-* refresh needs, before its first measured sample. Vlead writes the count
+* Every transient bench waits lead_in clock periods before its first
+* measured sample, so that the CMFB refresh has settled. Vlead writes the count
 * into each record, where the post scripts read it.
-.param lead_in=8 period=500n
+.param lead_in=4 period=500n
 .csparam lead_in={lead_in}
 Vlead   lead   0      {lead_in}
 

@@ -27,8 +27,10 @@ Rinn    inns   inn    100
 
 .csparam stop={(lead_in+64)*period+100n}
 
-* A run at reltol 1e-5 gave the same harmonics within 0.1 dB, with the
-* non-harmonic bins at a median of -155 dBc against -133 dBc here.
+* At reltol 1e-3 the bins off the harmonics sit at a median of -115 dBc
+* and at most -109 dBc, below the -100 dBc that the row needs. A run at
+* 1e-4 took over 15 minutes and gave -93.1 dBc at tt, against -94.9 dBc
+* here, with its bins off the harmonics at a median of -134 dBc.
 .option method=gear reltol=1e-3
 .control
 set num_threads=1

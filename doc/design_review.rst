@@ -43,9 +43,12 @@ The findings are listed with their severity, the fix and the covering run.
        needed 11 to 12 us from power-up and the records began with 0.2 to
        0.5 V of CM error.
      - serious
-     - Cr = Ccm. Every transient bench has a lead-in of 8 periods and prints
-       the CM error at its first measured sample.
-     - Rows cm_error_function, cm_error_thd, cm_error_settle and startup.
+     - Cr = Ccm. Every transient bench has a lead-in and prints the CM
+       error at its first measured sample. The lead-in was 8 periods and is
+       4 since the CM loop got its integrator, whose state the benches'
+       operating point already sets.
+     - Rows cm_error_function, cm_error_thd, cm_error_settle,
+       cm_error_trimrange, cm_error_power, cm_error_trim and startup.
    * - 3
      - A passive SC CMFB passed the DAC's CM current to the output one to
        one, a 14 to 23 mV CM shift.

@@ -9,11 +9,16 @@ runs from 3.3 V +-10 % over -20 to 85 C.
 The amplifier is a two-stage fully differential OTA: a PMOS-input folded cascode,
 a class-AB common-source output stage with floating class-AB control, and
 cascode compensation split between the NMOS and PMOS cascode sources. Its gain
-stays within 2 dB of the mid-rail value down to 0.55 V from either rail, which
-is what lets the macro keep the full 3.6 Vpp. A switched-capacitor CMFB drives a
-CM error amplifier that controls part of the folding sinks, a 6-bit binary
-current DAC injects a trim current into the folding nodes, and a non-overlapping
-clock generator makes the sample, early and hold phases.
+stays within 2.3 dB of the mid-rail value down to 0.55 V from either rail, which
+is what lets the macro keep the full 3.6 Vpp. The folding sinks and PMOS loads
+have 4 um channels and the input pair runs near weak inversion, which keeps
+the OTA's share of the held-sample noise near 120 uV. A switched-capacitor CMFB
+senses the output CM and controls part of the OTA tail through two paths: a
+fast diode-loaded pair that sets the CM loop bandwidth, and a slow integrator
+that gives the loop its DC gain. A 6-bit binary current DAC, whose unit current
+comes from a replica of the input pair so that its step tracks gm1, injects a
+trim current into the folding nodes, and a non-overlapping clock generator
+makes the sample, early and hold phases.
 
 ```
              clk -> pirsh_clkgen -> phi1, phi1e, phi2 and complements -> all switches
@@ -76,6 +81,16 @@ the parts not built yet.
 Corners are tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C), ss_cold (2.97 V,
 -20 C) and ff_cold (3.63 V, -20 C). Offset, drift and the trim rows use 20
 fixed-seed mismatch samples at tt.
+
+## Power-up
+
+The macro has no power-up sequence of its own. vdd is applied with vcm, clk
+and the trim pins rising with it, as they do when the SAR's reference buffer,
+the chip's clock and the trim register share the supply. None of them may lead
+vdd, because vcm and the inputs reach the junctions of the sampling switches,
+which would then conduct into the unpowered supply. ibias may be present from
+the start, since the bias has no zero-current state. The held output is valid
+once vdd has passed 90 % of its final value and clk has run for 10 us.
 
 ## Use
 
