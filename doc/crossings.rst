@@ -97,113 +97,113 @@ Every figure below comes from one of these runs of ``signoff sim``.
      - Settings
      - Netlist
    * - 1
-     - 2026-12-20 23:09
-     - 1c2261e
+     - 2026-12-21 03:48
+     - ae575d1
      - ``ff_hot_low``
      - stb
      - none
      - schematic
    * - 2
-     - 2026-12-20 23:10
-     - 1c2261e
+     - 2026-12-21 03:48
+     - ae575d1
      - ``ff_hot_low``
      - swing
      - none
      - schematic
    * - 3
-     - 2026-12-20 23:10
-     - 1c2261e
+     - 2026-12-21 03:49
+     - ae575d1
      - ``ff_hot_low``
      - noise
      - none
      - schematic
    * - 4
-     - 2026-12-20 23:10
-     - 1c2261e
+     - 2026-12-21 03:49
+     - ae575d1
      - ``ff_hot_low``
      - ron
      - none
      - schematic
    * - 5
-     - 2026-12-20 23:10
-     - 1c2261e
+     - 2026-12-21 03:49
+     - ae575d1
      - ``ff_hot_low``
      - clkgen
      - none
      - schematic
    * - 6
-     - 2026-12-20 23:10
-     - 1c2261e
+     - 2026-12-21 03:50
+     - ae575d1
      - ``ss_cold_bcs``
      - stb
      - none
      - schematic
    * - 7
-     - 2026-12-20 23:11
-     - 1c2261e
+     - 2026-12-21 03:50
+     - ae575d1
      - ``ss_cold_bcs``
      - swing
      - none
      - schematic
    * - 8
-     - 2026-12-20 23:11
-     - 1c2261e
+     - 2026-12-21 03:51
+     - ae575d1
      - ``ss_cold_bcs``
      - noise
      - none
      - schematic
    * - 9
-     - 2026-12-20 23:11
-     - 1c2261e
+     - 2026-12-21 03:52
+     - ae575d1
      - ``ss_cold_bcs``
      - ron
      - none
      - schematic
    * - 10
-     - 2026-12-20 23:11
-     - 1c2261e
+     - 2026-12-21 03:52
+     - ae575d1
      - ``ss_cold_bcs``
      - clkgen
      - none
      - schematic
    * - 11
-     - 2026-12-20 23:12
-     - 1c2261e
+     - 2026-12-21 03:52
+     - ae575d1
      - ``ff_cold_wcs``
      - stb
      - none
      - schematic
    * - 12
-     - 2026-12-20 23:12
-     - 1c2261e
+     - 2026-12-21 03:53
+     - ae575d1
      - ``ff_cold_wcs``
      - swing
      - none
      - schematic
    * - 13
-     - 2026-12-20 23:13
-     - 1c2261e
+     - 2026-12-21 03:53
+     - ae575d1
      - ``ff_cold_wcs``
      - noise
      - none
      - schematic
    * - 14
-     - 2026-12-20 23:13
-     - 1c2261e
+     - 2026-12-21 03:54
+     - ae575d1
      - ``ff_cold_wcs``
      - ron
      - none
      - schematic
    * - 15
-     - 2026-12-20 23:13
-     - 1c2261e
+     - 2026-12-21 03:54
+     - ae575d1
      - ``ff_cold_wcs``
      - clkgen
      - none
      - schematic
    * - 16
-     - 2026-12-20 23:09
-     - 1c2261e
+     - 2026-12-21 03:48
+     - ae575d1
      - ``ss_cold``
      - thd
      - vcm_shift=0.01
@@ -231,59 +231,73 @@ A figure that could not be measured is a failure.
    * - 1
      - pm_hold
      - at least 60
-     - 84.09
+     - 74.22
      - deg
      - ff_hot_low
      - met
    * - 1
      - pm_cmfb
      - at least 55
-     - 67.38
+     - 79.94
      - deg
+     - ff_hot_low
+     - met
+   * - 1
+     - cm_error_hold
+     - at least -5, at most 5
+     - 0.03247
+     - mV
      - ff_hot_low
      - met
    * - 1
      - cm_loop_sign
      - at least -45, at most 45
-     - -0.74
+     - -2.76
      - deg
      - ff_hot_low
      - met
    * - 1
      - dm_loop_sign
      - at least -45, at most 45
-     - -13.77
+     - -2.78
      - deg
      - ff_hot_low
      - met
    * - 2
      - gain_drop_055
      - at most 3
-     - 1.8901
+     - 2.207
      - dB
      - ff_hot_low
      - met
    * - 2
      - gain_drop_050
      - at most 6
-     - 2.432
+     - 2.849
      - dB
      - ff_hot_low
      - met
    * - 2
      - gain_mid
      - at least 80
-     - 92.275
+     - 104.43
      - dB
      - ff_hot_low
      - met
    * - 3
      - noise
      - at most 150
-     - 219.6
+     - 141.68
      - uV
      - ff_hot_low temp=85
-     - missed
+     - met
+   * - 3
+     - noise_ota
+     - at most 130
+     - 119.01
+     - uV
+     - ff_hot_low temp=85
+     - met
    * - 4
      - ron_flatness
      - at most 8
@@ -294,101 +308,115 @@ A figure that could not be measured is a failure.
    * - 5
      - early_lead
      - at least 2, at most 4
-     - 2.5341
+     - 2.5205
      - ns
      - ff_hot_low
      - met
    * - 5
      - gap_sample_to_hold
      - at least 3, at most 8
-     - 5.9673
+     - 5.9868
      - ns
      - ff_hot_low
      - met
    * - 5
      - gap_hold_to_sample
      - at least 3, at most 8
-     - 5.9359
+     - 5.9461
      - ns
      - ff_hot_low
      - met
    * - 5
      - hold_delay
      - at most 16
-     - 9.3559
+     - 9.3895
      - ns
      - ff_hot_low
      - met
    * - 5
      - hold_overlap_sar
      - at least 1.5
-     - 3.3016
+     - 3.2991
      - ns
      - ff_hot_low
      - met
    * - 5
      - switch_edges
      - at most 1
-     - 0.30414
+     - 0.36537
      - ns
      - ff_hot_low
      - met
    * - 6
      - pm_hold
      - at least 60
-     - 84.96
+     - 71.72
      - deg
      - ss_cold_bcs
      - met
    * - 6
      - pm_cmfb
      - at least 55
-     - 68.63
+     - 79.97
      - deg
+     - ss_cold_bcs
+     - met
+   * - 6
+     - cm_error_hold
+     - at least -5, at most 5
+     - 0.12764
+     - mV
      - ss_cold_bcs
      - met
    * - 6
      - cm_loop_sign
      - at least -45, at most 45
-     - -0.92
+     - -3.69
      - deg
      - ss_cold_bcs
      - met
    * - 6
      - dm_loop_sign
      - at least -45, at most 45
-     - -14.05
+     - -3.2
      - deg
      - ss_cold_bcs
      - met
    * - 7
      - gain_drop_055
      - at most 3
-     - 1.2204
+     - 1.376
      - dB
      - ss_cold_bcs
      - met
    * - 7
      - gain_drop_050
      - at most 6
-     - 1.5299
+     - 1.739
      - dB
      - ss_cold_bcs
      - met
    * - 7
      - gain_mid
      - at least 80
-     - 95.991
+     - 110.12
      - dB
      - ss_cold_bcs
      - met
    * - 8
      - noise
      - at most 150
-     - 227.51
+     - 142.04
      - uV
      - ss_cold_bcs temp=85
-     - missed
+     - met
+   * - 8
+     - noise_ota
+     - at most 130
+     - 119.52
+     - uV
+     - ss_cold_bcs temp=85
+     - met
    * - 9
      - ron_flatness
      - at most 8
@@ -399,101 +427,115 @@ A figure that could not be measured is a failure.
    * - 10
      - early_lead
      - at least 2, at most 4
-     - 2.4859
+     - 2.4695
      - ns
      - ss_cold_bcs
      - met
    * - 10
      - gap_sample_to_hold
      - at least 3, at most 8
-     - 4.8835
+     - 4.9004
      - ns
      - ss_cold_bcs
      - met
    * - 10
      - gap_hold_to_sample
      - at least 3, at most 8
-     - 4.9383
+     - 4.9513
      - ns
      - ss_cold_bcs
      - met
    * - 10
      - hold_delay
      - at most 16
-     - 8.2557
+     - 8.2843
      - ns
      - ss_cold_bcs
      - met
    * - 10
      - hold_overlap_sar
      - at least 1.5
-     - 2.7962
+     - 2.7937
      - ns
      - ss_cold_bcs
      - met
    * - 10
      - switch_edges
      - at most 1
-     - 0.3386
+     - 0.40195
      - ns
      - ss_cold_bcs
      - met
    * - 11
      - pm_hold
      - at least 60
-     - 86.87
+     - 75.08
      - deg
      - ff_cold_wcs
      - met
    * - 11
      - pm_cmfb
      - at least 55
-     - 70.98
+     - 81.23
      - deg
+     - ff_cold_wcs
+     - met
+   * - 11
+     - cm_error_hold
+     - at least -5, at most 5
+     - 0.11217
+     - mV
      - ff_cold_wcs
      - met
    * - 11
      - cm_loop_sign
      - at least -45, at most 45
-     - -1.12
+     - -3.97
      - deg
      - ff_cold_wcs
      - met
    * - 11
      - dm_loop_sign
      - at least -45, at most 45
-     - -16.18
+     - -3.89
      - deg
      - ff_cold_wcs
      - met
    * - 12
      - gain_drop_055
      - at most 3
-     - 1.8666
+     - 2.064
      - dB
      - ff_cold_wcs
      - met
    * - 12
      - gain_drop_050
      - at most 6
-     - 2.2264
+     - 2.48
      - dB
      - ff_cold_wcs
      - met
    * - 12
      - gain_mid
      - at least 80
-     - 96.772
+     - 110.82
      - dB
      - ff_cold_wcs
      - met
    * - 13
      - noise
      - at most 150
-     - 200.28
+     - 127.04
      - uV
      - ff_cold_wcs temp=85
-     - missed
+     - met
+   * - 13
+     - noise_ota
+     - at most 130
+     - 106.6
+     - uV
+     - ff_cold_wcs temp=85
+     - met
    * - 14
      - ron_flatness
      - at most 8
@@ -504,70 +546,70 @@ A figure that could not be measured is a failure.
    * - 15
      - early_lead
      - at least 2, at most 4
-     - 3.0033
+     - 2.9915
      - ns
      - ff_cold_wcs
      - met
    * - 15
      - gap_sample_to_hold
      - at least 3, at most 8
-     - 3.5535
+     - 3.56
      - ns
      - ff_cold_wcs
      - met
    * - 15
      - gap_hold_to_sample
      - at least 3, at most 8
-     - 3.4915
+     - 3.4923
      - ns
      - ff_cold_wcs
      - met
    * - 15
      - hold_delay
      - at most 16
-     - 7.2159
+     - 7.2305
      - ns
      - ff_cold_wcs
      - met
    * - 15
      - hold_overlap_sar
      - at least 1.5
-     - 2.0753
+     - 2.0735
      - ns
      - ff_cold_wcs
      - met
    * - 15
      - switch_edges
      - at most 1
-     - 0.23156
+     - 0.26949
      - ns
      - ff_cold_wcs
      - met
    * - 16
      - thd
      - at most -72
-     - -86.13
+     - -85.26
      - dBc
      - ss_cold vcm_shift=0.01
      - met
    * - 16
      - thd_typical
      - at most -80
-     - -86.13
+     - -85.26
      - dBc
      - ss_cold vcm_shift=0.01
      - met (stretch)
    * - 16
      - cm_error_thd
      - at most 5
-     - 2.621
+     - 0.924
      - mV
      - ss_cold vcm_shift=0.01
      - met
    * - 16
      - vcm_shift
      - at least 8, at most 12
-     - 9.4363
+     - 10.18
      - mV
      - ss_cold vcm_shift=0.01
      - met
@@ -575,33 +617,4 @@ A figure that could not be measured is a failure.
 4. Misses
 =========
 
-The rows below were missed or could not be measured.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 16 18 12 16 33
-
-   * - Run
-     - Corner
-     - Row
-     - Figure
-     - Limit
-     - Note
-   * - 3
-     - ``ff_hot_low``
-     - noise
-     - 219.6 uV
-     - at most 150
-     - missed
-   * - 8
-     - ``ss_cold_bcs``
-     - noise
-     - 227.51 uV
-     - at most 150
-     - missed
-   * - 13
-     - ``ff_cold_wcs``
-     - noise
-     - 200.28 uV
-     - at most 150
-     - missed
+Every binding and project row was met at every crossing.
