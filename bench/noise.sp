@@ -6,41 +6,46 @@ pirsh differential output noise, estimate from .noise plus kT/C
 
 * ngspice has no periodic noise analysis, so the figure is an estimate. The
 * OTA's noise in hold is .noise of the static hold phase from 1 kHz to
-* 10 GHz, and the sampled noise is added as kT/C. Sampling ends when phi1e
-* opens the summing node, which freezes kT (Cs + Cf + Cp) of charge noise on
-* each side, and it reaches the output divided by Cf. Cs and Cf are read from
-* the sampler's capacitors at the corner, and Cp is the input device's gate
-* capacitance plus the summing node's wire load.
+* 10 GHz, and the sampled noise is added as kT/C by the post script.
+* Sampling ends when phi1e opens the summing node, which freezes kT (Cs + Cf
+* + Cp) of charge noise on each side, and it reaches the output divided by
+* Cf. Cs and Cf are read from the sampler's capacitors at the corner. Cp is
+* the input device's gate capacitance, from a replica at the pair's
+* operating point because the extracted core renumbers its devices, plus the
+* summing node's wire load.
 
 .include bench/core_open.inc
 
 Btemp   kelvin 0  v=temper+273.15
 
+* input device replica, one side of the pair at its operating point
+Ecpg    cpg    0      sump   0  1
+Ecps    cps    0      xcore.tail   0  1
+Ecpd    cpd    0      xcore.foldn  0  1
+XMcp    cpd    cpg    cps    cps  sg13_hv_pmos  w=480u  l=0.5u  ng=48
+
 .control
 set num_threads=1
 set width=400
 op
-let kt = 1.380649e-23 * v(kelvin)
 let cs = @c.xsamp.xcsp.c1[capacitance]
 let cf = @c.xsamp.xcfp.c1[capacitance]
-let cp = @n.xcore.xota.xminn.nsg13_hv_pmos[cgg] + @c.xsamp.xcwsp.c1[capacitance]
-let sampled = 2 * kt * (cs + cf + cp) / (cf * cf)
+let cgg = @n.xmcp.nsg13_hv_pmos[cgg]
+let cw = @c.xsamp.xcwsp.c1[capacitance]
 noise v(outp,outn) vbrp dec 20 1k 10g 1
 setplot noise2
 print all > noise_sources.txt
-let ota = onoise_total * onoise_total
-let total = sqrt(ota + op1.sampled)
-let noise_uv = total * 1e6
 let ota_uv = onoise_total * 1e6
-let sampled_uv = sqrt(op1.sampled) * 1e6
+let kelvin = op1.v(kelvin)
 let cs_pf = op1.cs * 1e12
 let cf_pf = op1.cf * 1e12
-let cp_pf = op1.cp * 1e12
-echo "noise_uv = $&noise_uv"
+let cgg_pf = op1.cgg * 1e12
+let cw_pf = op1.cw * 1e12
 echo "noise_ota_uv = $&ota_uv"
-echo "noise_sampled_uv = $&sampled_uv"
+echo "kelvin = $&kelvin"
 echo "cs_pf = $&cs_pf"
 echo "cf_pf = $&cf_pf"
-echo "cp_pf = $&cp_pf"
+echo "cgg_pf = $&cgg_pf"
+echo "sampler_wire_pf = $&cw_pf"
 .endc
 .end

@@ -69,16 +69,20 @@ def device_powers(values, tolerance=0.01):
     return devices
 
 
-def group_powers(devices, groups, rest="other"):
+def group_powers(devices, groups, rest="other", known=None):
     """Noise power of each named group of devices, in V^2.
 
     groups is a sequence of (name, patterns), where a pattern matches the
-    device name as fnmatch does. A device goes to the first group that
-    matches it and otherwise to rest.
+    device name as fnmatch does. A device goes to the group that known
+    gives it, else to the first group that matches it, else to rest.
     """
+    known = known or {}
     powers = {name: 0.0 for name, _ in groups}
     powers.setdefault(rest, 0.0)
     for device, power in devices.items():
+        if device in known:
+            powers[known[device]] += power
+            continue
         for name, patterns in groups:
             if any(fnmatch.fnmatchcase(device, pattern) for pattern in patterns):
                 powers[name] += power
@@ -86,3 +90,98 @@ def group_powers(devices, groups, rest="other"):
         else:
             powers[rest] += power
     return powers
+
+
+# ----------------------------------------------------------------------------
+# Extracted cells
+# ----------------------------------------------------------------------------
+
+SIZE = re.compile(r"^([0-9.eE+-]+)([fpnum]?)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def subcircuit(text, name):
+    """The element lines of one .subckt, continuation lines joined."""
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside, found = True, True
+            continue
+        if inside and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return lines
+
+
+def flat_devices(text, name):
+    """Terminals of each kit transistor of an extracted (flat) subcircuit.
+
+    Returns {instance: (model, drain, gate, source, body)} in lower case, or
+    None when the subcircuit instantiates any other subcircuit, as the
+    schematic does.
+    """
+    devices = {}
+    for line in subcircuit(text, name):
+        words = line.lower().split()
+        if words[0][0] != "x":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes[-1]
+        if not model.startswith("sg13_"):
+            return None
+        if model in ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"):
+            devices[words[0]] = (model, *nodes[:4])
+    return devices
+
+
+def net_capacitance(text, name, nets):
+    """Sum of the capacitors of a subcircuit with a terminal on any of nets, in F."""
+    nets = {net.lower() for net in nets}
+    total = 0.0
+    for line in subcircuit(text, name):
+        words = line.lower().split()
+        if words[0][0] != "c" or len(words) < 4:
+            continue
+        if not nets & {words[1], words[2]}:
+            continue
+        match = SIZE.match(words[3])
+        if not match:
+            raise ValueError(f"capacitor value not read: {line!r}")
+        total += float(match.group(1)) * SCALE[match.group(2)]
+    return total
+
+
+def net_groups(devices, rules):
+    """Group of each device from the nets on its terminals.
+
+    rules is a sequence of (group, kind, gates, terminals): kind is "n",
+    "p" or "*", and gates and terminals are fnmatch patterns that the gate
+    net and any drain or source net must match (an empty list matches
+    everything). The first rule that matches wins; a device that matches
+    none is left out.
+    """
+    groups = {}
+    for instance, (model, drain, gate, source, _) in devices.items():
+        kind = "p" if "pmos" in model else "n"
+        for group, wanted, gates, terminals in rules:
+            if wanted not in ("*", kind):
+                continue
+            if gates and not any(fnmatch.fnmatchcase(gate, pattern) for pattern in gates):
+                continue
+            if terminals and not any(fnmatch.fnmatchcase(net, pattern)
+                                     for net in (drain, source) for pattern in terminals):
+                continue
+            groups[instance] = group
+            break
+    return groups

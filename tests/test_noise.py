@@ -55,3 +55,75 @@ def test_garbled_print_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(ValueError):
         read_print(tmp_path / "none.txt")
+
+
+# ----------------------------------------------------------------------------
+# Extracted core
+# ----------------------------------------------------------------------------
+
+from pirsh.noise import flat_devices, net_capacitance, net_groups  # noqa: E402
+
+RULES = [("input_pair", "p", ["sump", "sumn"], []),
+         ("sinks", "n", ["vbn"], ["fold?"]),
+         ("cmfb", "*", [], ["xcmfb_*"]),
+         ("any_nmos", "n", [], [])]
+
+
+def extracted():
+    return open(f"{CASES}/core_extracted.spice").read()
+
+
+def test_flat_devices_read_terminals():
+    devices = flat_devices(extracted(), "pirsh_core")
+    assert devices["x0"] == ("sg13_hv_pmos", "foldn", "sump", "tail", "tail")
+    assert devices["x6"] == ("sg13_hv_pmos", "xcmfb_sint", "vcm", "xcmfb_stail", "xcmfb_stail")
+    assert "x7" not in devices and len(devices) == 7
+
+
+def test_hierarchical_core_is_not_flat():
+    text = ".subckt pirsh_core vdd vss\nXota vdd vss a b pirsh_ota\n.ends pirsh_core\n"
+    assert flat_devices(text, "pirsh_core") is None
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(ValueError, match="pirsh_ota"):
+        flat_devices(extracted(), "pirsh_ota")
+
+
+def test_groups_by_nets():
+    groups = net_groups(flat_devices(extracted(), "pirsh_core"), RULES)
+    assert groups["x0"] == groups["x1"] == "input_pair"
+    assert groups["x2"] == "sinks"
+    assert groups["x5"] == "cmfb" and groups["x6"] == "cmfb"
+    assert groups["x3"] == "any_nmos" and groups["x4"] == "any_nmos"
+
+
+def test_group_rules_in_both_orders():
+    devices = flat_devices(extracted(), "pirsh_core")
+    late = net_groups(devices, [RULES[3], RULES[1]])
+    assert late["x2"] == "any_nmos"
+    early = net_groups(devices, [RULES[1], RULES[3]])
+    assert early["x2"] == "sinks"
+    assert "x0" not in late
+
+
+def test_known_groups_win():
+    devices = {"n.xcore.x0.nsg13_hv_pmos": 3.0, "n.xcore.x2.nsg13_hv_nmos": 1.0}
+    powers = group_powers(devices, [("all", ["*"])])
+    assert powers["all"] == 4.0
+    powers = group_powers(devices, [("all", ["*"]), ("sinks", [])],
+                          known={"n.xcore.x2.nsg13_hv_nmos": "sinks"})
+    assert powers == {"all": 3.0, "sinks": 1.0, "other": 0.0}
+
+
+def test_net_capacitance():
+    text = extracted()
+    assert net_capacitance(text, "pirsh_core", ["sump"]) == pytest.approx(15e-15)
+    assert net_capacitance(text, "pirsh_core", ["sumn"]) == pytest.approx(0.3e-12)
+    assert net_capacitance(text, "pirsh_core", ["outn"]) == 0.0
+
+
+def test_garbled_capacitor_fails():
+    text = extracted().replace("12.5f", "12.5q")
+    with pytest.raises(ValueError, match="capacitor"):
+        net_capacitance(text, "pirsh_core", ["sump"])

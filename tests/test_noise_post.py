@@ -1,0 +1,56 @@
+# ============================================================================
+# test_noise_post.py   sampled kT/C and totals of the noise bench
+# ============================================================================
+
+import importlib.util
+import shutil
+
+import pytest
+
+spec = importlib.util.spec_from_file_location("noise_post", "bench/noise_post.py")
+noise_post = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(noise_post)
+
+CASES = "tests/cases"
+LOG = """noise_ota_uv = 45.825756950
+kelvin = 300
+cs_pf = 4
+cf_pf = 4
+cgg_pf = 0.5
+sampler_wire_pf = 0.02
+"""
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def folder(tmp_path, monkeypatch, log=LOG, cells=f"{CASES}/core_extracted.spice"):
+    (tmp_path / "run.log").write_text(log)
+    shutil.copy(f"{CASES}/noise_print.txt", tmp_path / "noise_sources.txt")
+    shutil.copy(cells, tmp_path / "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+
+def test_sampled_noise_of_known_capacitors(tmp_path, monkeypatch, capsys):
+    folder(tmp_path, monkeypatch)
+    noise_post.main()
+    values = figures(capsys)
+    # 2 kT (4 + 4 + 0.5 + 0.02 + 0.015 pF) / (4 pF)^2 at 300 K is 66.48 uV
+    assert values["core_wire_ff"] == pytest.approx(15.0)
+    assert values["cp_pf"] == pytest.approx(0.535)
+    assert values["noise_sampled_uv"] == pytest.approx(66.48, abs=0.02)
+    assert values["noise_uv"] == pytest.approx((66.48 ** 2 + 45.826 ** 2) ** 0.5, abs=0.02)
+
+
+def test_missing_figure_fails(tmp_path, monkeypatch):
+    folder(tmp_path, monkeypatch, log=LOG.replace("cgg_pf = 0.5\n", ""))
+    with pytest.raises(SystemExit, match="cgg_pf"):
+        noise_post.main()
+
+
+def test_garbled_figure_fails(tmp_path, monkeypatch):
+    folder(tmp_path, monkeypatch, log=LOG.replace("kelvin = 300", "kelvin = hot"))
+    with pytest.raises(SystemExit, match="kelvin"):
+        noise_post.main()
