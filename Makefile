@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff corners crossings clean startup-slow
+.PHONY: all sim check test signoff corners crossings clean startup-slow gds extracted plot
 
 all: check
 
@@ -45,7 +45,27 @@ startup-slow:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn core, from its KLayout script in the kit's Python ($PYTHON_EXE)
+GDS := build/gds/pirsh_core.gds
+gds: $(GDS)
+$(GDS): layout/pirsh_core.py
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: the layout needs the kit's KLayout Python"; exit 1; }
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/pirsh_core.py $@
+
+# Magic's netlist of the core, its parallel fingers merged for the benches
+MERGED := build/merged/pirsh_core.spice
+extracted: $(MERGED)
+$(MERGED): $(GDS) circuit/pirsh_core.sp pirsh/extracted.py
+	$(SIGNOFF) extract signoff/pirsh_core.toml pirsh_core
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pirsh.extracted build/extracted/pirsh_core.spice $@
+
+# committed picture of the drawn core
+plot: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/pirsh_core.png 900
+
+signoff: $(MERGED)
 	@for config in $(CONFIGS); do \
 		echo "== $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \

@@ -64,6 +64,10 @@ Edcp    dcp    vcm    vol='(v(outp)-v(outn)-v(dref))/2'
 Edcn    dcn    vcm    vol='(v(outn)-v(outp)+v(dref))/2'
 Rdcp    sump   dcp    1G  noisy=0
 Rdcn    sumn   dcn    1G  noisy=0
+* The sense node is xcmfb.sense in the schematic core and xcmfb_sense in
+* the extracted one; the name that does not exist is a lone node.
 Rsnp    outp   xcore.xcmfb.sense  1G  noisy=0
 Rsnn    outn   xcore.xcmfb.sense  1G  noisy=0
+Rsnpx   outp   xcore.xcmfb_sense  1G  noisy=0
+Rsnnx   outn   xcore.xcmfb_sense  1G  noisy=0
 

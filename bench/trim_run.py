@@ -3,12 +3,10 @@
 # ============================================================================
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
-from pirsh.noise import flat_devices
 from pirsh.records import held_record, lead_in
 from pirsh.trim import TrimError, code_bits, trim
 
@@ -22,7 +20,7 @@ DECK = """pirsh trim session {name}
 {temperature}
 Vdd     vdd    0      {{vdd}}
 .include bench/pirsh_pins.inc
-{op_aid}
+.include bench/op_aid.inc
 
 * inputs shorted to vcm
 Rinp    vcmsrc inp    100
@@ -57,19 +55,6 @@ def kit_models(pdk_root):
     return [folder / name for name in OSDI]
 
 
-def core_nets(text, netlist):
-    """Inner nets of the core named as the netlist names them.
-
-    Magic's netlist of the drawn core is flat, and a net x1/n of the
-    schematic is x1_n there, so xdut.xcore.xcmfb.sense becomes
-    xdut.xcore.xcmfb_sense.
-    """
-    if flat_devices(netlist, "pirsh_core") is None:
-        return text
-    return re.sub(r"\bxcore\.((?:x\w+\.)+\w+)",
-                  lambda match: "xcore." + match.group(1).replace(".", "_"), text)
-
-
 class SimulatedTester:
     """The tester's view of one part: offsets read from held samples."""
 
@@ -78,8 +63,6 @@ class SimulatedTester:
         self.header = header
         self.netlist = netlist
         self.vdd = vdd
-        self.op_aid = core_nets((ROOT / "bench/op_aid.inc").read_text(),
-                                Path(netlist).read_text())
         self.sessions = 0
         self.code = None
         self.first_common = None
@@ -109,7 +92,7 @@ class SimulatedTester:
         stop = f"{{(lead_in+{HOLDS_PER_CODE * len(codes)})*period+100n}}"
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist,
                            temperature=f".temp {temperature}" if temperature is not None else "",
-                           trim=self.trim_sources(codes), stop=stop, op_aid=self.op_aid)
+                           trim=self.trim_sources(codes), stop=stop)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,

@@ -68,9 +68,4 @@ XMso    sint   sdio   vss    vss    sg13_hv_nmos  w=2u    l=16u
 XCint   sint   vss    cap_cmim  w=26u  l=26u
 XCinv   vdd    sint   cap_cmim  w=18u  l=18u
 
-* wire loads, removed once drawn
-XCws    sense  vss    cparasitic  c=20f
-XCwf    fdio   vss    cparasitic  c=20f
-XCwi    sint   vss    cparasitic  c=10f
-
 .ends pirsh_cmfb

@@ -67,12 +67,4 @@ XCgpn   vdd    gpn    cap_cmim  w=18u    l=18u
 XMrsn   gnp    phi1   gnn    vss    sg13_hv_nmos  w=2u    l=0.45u
 XMrsp   gpp    phi1b  gpn    vdd    sg13_hv_pmos  w=4u    l=0.4u
 
-* wire loads, removed once drawn
-XCwfp   foldp  vss    cparasitic  c=60f
-XCwfn   foldn  vss    cparasitic  c=60f
-XCwop   outp   vss    cparasitic  c=80f
-XCwon   outn   vss    cparasitic  c=80f
-XCwgp   gpp    vss    cparasitic  c=20f
-XCwgn   gpn    vss    cparasitic  c=20f
-
 .ends pirsh_ota

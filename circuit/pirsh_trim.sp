@@ -40,7 +40,8 @@ XMdo    uref   dhigh  vss    vss    sg13_hv_nmos  w={2u*input_fingers/12}  l=8u
 * at tt, wherever gm1 goes. Each unit is 6 um2 at a high Vsg, for about 1 %
 * current mismatch. Units are narrow because their noise at the folding nodes
 * goes with width, not length. XMref and the 63 units are drawn as one
-* common-centroid array of 8 by 12 with one dummy.
+* common-centroid array of 3 by 32 places with one spare, inside a ring of
+* dummies.
 XMref   uref   uref   vdd    vdd    sg13_hv_pmos  w=0.5u  l=12u  m=32
 
 * bit 5, high steers to foldp

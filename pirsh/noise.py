@@ -125,12 +125,14 @@ def subcircuit(text, name):
 
 
 def flat_devices(text, name):
-    """Terminals of each kit transistor of an extracted (flat) subcircuit.
+    """Terminals of each transistor of an extracted (flat) subcircuit.
 
     Returns {instance: (model, drain, gate, source, body)} in lower case, or
-    None when the subcircuit instantiates any other subcircuit, as the
-    schematic does.
+    None when the subcircuit instantiates another subcircuit of the same
+    netlist, as the schematic does.
     """
+    defined = {line.split()[1].lower() for line in text.splitlines()
+               if line.strip().lower().startswith(".subckt") and len(line.split()) > 1}
     devices = {}
     for line in subcircuit(text, name):
         words = line.lower().split()
@@ -138,9 +140,9 @@ def flat_devices(text, name):
             continue
         nodes = [word for word in words[1:] if "=" not in word]
         model = nodes[-1]
-        if not model.startswith("sg13_"):
+        if model in defined:
             return None
-        if model in ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"):
+        if model.endswith(("_nmos", "_pmos")):
             devices[words[0]] = (model, *nodes[:4])
     return devices
 

@@ -81,7 +81,8 @@ def test_flat_devices_read_terminals():
 
 
 def test_hierarchical_core_is_not_flat():
-    text = ".subckt pirsh_core vdd vss\nXota vdd vss a b pirsh_ota\n.ends pirsh_core\n"
+    text = (".subckt pirsh_ota vdd vss a b\nXM1 a b vss vss sg13_hv_nmos w=1u l=1u\n.ends\n"
+            ".subckt pirsh_core vdd vss\nXota vdd vss a b pirsh_ota\n.ends pirsh_core\n")
     assert flat_devices(text, "pirsh_core") is None
 
 

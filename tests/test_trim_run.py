@@ -39,13 +39,3 @@ def test_code_sources_follow_the_lead_in():
     assert lines[10] == ("Vtrim5  t5  0  pwl(0 0 {(lead_in+1)*period+50n-1n} 0 "
                          "{(lead_in+1)*period+50n} 3)")
     assert lines[0].endswith("pwl(0 0 {(lead_in+1)*period+50n-1n} 0 {(lead_in+1)*period+50n} 0)")
-
-
-def test_core_nets_follow_the_extracted_core():
-    aid = "Saidp   outp   xdut.xcore.xcmfb.sense  aid  0  aidswitch\n"
-    flat = open("tests/cases/core_extracted.spice").read()
-    assert trim_run.core_nets(aid, flat) == (
-        "Saidp   outp   xdut.xcore.xcmfb_sense  aid  0  aidswitch\n")
-    schematic = ".subckt pirsh_core vdd vss\nXcmfb vdd vss pirsh_cmfb\n.ends pirsh_core\n"
-    assert trim_run.core_nets(aid, schematic) == aid
-    assert trim_run.core_nets("v(xdut.xcore.tail)", flat) == "v(xdut.xcore.tail)"

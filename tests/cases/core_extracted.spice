@@ -8,7 +8,7 @@ X4 outp xota_gnp vss vss sg13_hv_nmos w=9u l=0.5u
 X5 xcmfb_rtp phi2 vcm vss sg13_hv_nmos w=0.5u l=0.45u
 X6 xcmfb_sint
 + vcm xcmfb_stail xcmfb_stail sg13_hv_pmos w=10u l=4u
-X7 outp foldp sg13_cmim w=46.5u l=46.5u
+X7 outp foldp cap_cmim w=46.5u l=46.5u
 Cw0 sump vss 12.5f
 Cw1 sump foldn 2.5e-15
 Cw2 sumn outp 0.3p

@@ -1,0 +1,114 @@
+# ============================================================================
+# extracted.py   parallel fingers of an extracted netlist merged
+# ============================================================================
+
+import re
+import sys
+from pathlib import Path
+
+VALUE = re.compile(r"^([0-9.]+(?:[eE][+-]?[0-9]+)?)([fpnum]?)$")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def number(text, line):
+    match = VALUE.match(text)
+    if not match:
+        raise ValueError(f"value {text!r} not read in: {line}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def transistor(line):
+    """Instance, nodes, model and parameters of one X line of a kit MOSFET."""
+    words = line.split()
+    nodes = [word for word in words[1:] if "=" not in word]
+    if len(nodes) != 5 or not nodes[4].endswith(("_nmos", "_pmos")):
+        return None
+    parameters = {}
+    for word in words[1 + len(nodes):]:
+        if "=" not in word:
+            raise ValueError(f"parameter {word!r} without a value in: {line}")
+        key, value = word.split("=", 1)
+        parameters[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise ValueError(f"no {key} in: {line}")
+    return words[0], nodes[:4], nodes[4], parameters
+
+
+def merge_fingers(text):
+    """One device for each set of parallel fingers, and no shorted dummies.
+
+    Magic writes every finger as its own device. Fingers of one model and
+    length whose drain, gate, source and body nets agree (drain and source
+    in either order) become one device whose width, areas and perimeters
+    are the sums and whose ng is the finger count, as the schematic draws
+    it. A device with all four terminals on one net carries no current and
+    is dropped. Returns the text and the numbers of devices read and
+    written.
+    """
+    out, groups, order = [], {}, []
+    read = written = 0
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+"):
+            raise ValueError("continuation lines are not expected in Magic's netlist")
+        parsed = transistor(line) if line[:1] in "xX" else None
+        if parsed is None:
+            if line.lower().startswith(".ends") and order:
+                out.extend(merged(groups, order))
+                written += len(order)
+                groups, order = {}, []
+            out.append(raw)
+            continue
+        read += 1
+        name, (drain, gate, source, body), model, parameters = parsed
+        if drain == gate == source == body:
+            continue
+        ends = tuple(sorted((drain, source)))
+        key = (model, parameters["l"], gate, body, ends,
+               tuple(sorted((k, v) for k, v in parameters.items()
+                            if k not in SUMMED + ("ng",))))
+        if key not in groups:
+            groups[key] = {"name": name, "nodes": [drain, gate, source, body], "model": model,
+                           "parameters": dict(parameters), "sums": dict.fromkeys(SUMMED, 0.0),
+                           "fingers": 0}
+            order.append(key)
+        group = groups[key]
+        flipped = drain != group["nodes"][0]
+        for key_name in SUMMED:
+            if key_name in parameters:
+                target = SWAPPED.get(key_name, key_name) if flipped else key_name
+                group["sums"][target] += number(parameters[key_name], line)
+        group["fingers"] += int(parameters.get("ng", "1"))
+    if order:
+        raise ValueError("a subcircuit is not closed by .ends")
+    return "\n".join(out) + "\n", read, written
+
+
+def merged(groups, order):
+    lines = []
+    for key in order:
+        group = groups[key]
+        parameters = group["parameters"]
+        for key_name, value in group["sums"].items():
+            if key_name in parameters:
+                parameters[key_name] = f"{value:.6g}"
+        parameters["ng"] = str(group["fingers"])
+        words = [group["name"], *group["nodes"], group["model"]]
+        words += [f"{key_name}={value}" for key_name, value in parameters.items()]
+        lines.append(" ".join(words))
+    return lines
+
+
+def main(source, target):
+    text, read, written = merge_fingers(Path(source).read_text())
+    Path(target).write_text(text)
+    print(f"{source}: {read} transistors read, {written} written to {target}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 -m pirsh.extracted EXTRACTED MERGED")
+    main(*sys.argv[1:])

@@ -1,0 +1,66 @@
+# ============================================================================
+# test_extracted.py   merging the fingers of an extracted netlist
+# ============================================================================
+
+import pytest
+
+from pirsh.extracted import merge_fingers, transistor
+
+CASE = "tests/cases/fingers_extracted.spice"
+
+
+def devices(text):
+    found = {}
+    for line in text.splitlines():
+        parsed = transistor(line.strip()) if line[:1] in "xX" else None
+        if parsed:
+            found[parsed[0]] = parsed
+    return found
+
+
+def test_parallel_fingers_merge_with_their_sums():
+    text, read, written = merge_fingers(open(CASE).read())
+    assert (read, written) == (5, 3)
+    merged = devices(text)["X0"]
+    assert merged[1] == ["d", "g", "s", "s"]
+    parameters = merged[3]
+    assert float(parameters["w"]) == pytest.approx(20e-6)
+    assert parameters["ng"] == "2"
+    # X1 lies the other way round, so its drain area adds to the source
+    assert float(parameters["ad"]) == pytest.approx(6e-12)
+    assert float(parameters["as"]) == pytest.approx(5e-12)
+    assert float(parameters["pd"]) == pytest.approx(16e-6)
+    assert float(parameters["ps"]) == pytest.approx(14e-6)
+
+
+def test_other_lengths_and_nets_stay_apart():
+    found = devices(merge_fingers(open(CASE).read())[0])
+    assert set(found) == {"X0", "X2", "X4"}
+    assert found["X2"][3]["l"] == "1u" and found["X2"][3]["ng"] == "1"
+    assert found["X4"][1] == ["d", "g", "vdd", "s"]
+
+
+def test_shorted_dummy_dropped_and_the_rest_kept():
+    text = merge_fingers(open(CASE).read())[0]
+    assert "X3 " not in text
+    assert "X5 d s cap_cmim l=16u w=16u" in text
+    assert "Cw0 d g 1.5f" in text
+    assert text.index("X0 ") < text.index(".ends cell")
+
+
+def test_garbled_value_fails():
+    text = open(CASE).read().replace("ad=3p", "ad=3q")
+    with pytest.raises(ValueError, match="3q"):
+        merge_fingers(text)
+
+
+def test_missing_width_fails():
+    text = open(CASE).read().replace(" w=10u l=1u", " l=1u")
+    with pytest.raises(ValueError, match="no w"):
+        merge_fingers(text)
+
+
+def test_unclosed_subcircuit_fails():
+    text = open(CASE).read().replace(".ends cell\n", "")
+    with pytest.raises(ValueError, match=".ends"):
+        merge_fingers(text)
