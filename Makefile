@@ -57,7 +57,7 @@ $(GDS): layout/pirsh_core.py
 MERGED := build/merged/pirsh_core.spice
 extracted: $(MERGED)
 $(MERGED): $(GDS) circuit/pirsh_core.sp pirsh/extracted.py
-	$(SIGNOFF) extract signoff/pirsh_core.toml pirsh_core
+	$(SIGNOFF) extract -D merged= signoff/pirsh_core.toml pirsh_core
 	mkdir -p $(dir $@)
 	$(PYTHON) -m pirsh.extracted build/extracted/pirsh_core.spice $@
 

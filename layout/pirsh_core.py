@@ -1370,8 +1370,11 @@ def draw_cmfb(drawing):
         d.strap(cell, x_p, jog, row["chain_p"])
 
     # chain nodes out to the sides
-    exits = {"rbp": 41.5, "rtp": 42.1, "senp": 42.7,
-             "rbn": 41.5, "rtn": 42.1, "senn": 42.7, "vcm": 43.3}
+    # The bottom-plate exits keep clear of the phi2 line under the NMOS row.
+    # Beside it, 0.9 fF of coupling onto rbp and rbn left the held output CM
+    # 9 mV high in the extracted core.
+    exits = {"rtp": 41.8, "rbp": 42.4, "senp": 43.0,
+             "rtn": 41.8, "rbn": 42.4, "senn": 43.0, "vcm": 43.6}
     for name, y in exits.items():
         stripes = [x for x, net in zip(stripes_n, nets) if net == name]
         d.link(cell, y, stripes, track[name])
@@ -1812,8 +1815,9 @@ def draw_core(drawing, cells):
     count = {}
     for net, *_ in placed:
         count[net] = count.get(net, 0) + 1
-    shared = [net for net in ["vss", "vdd", "ib1", "ib2", "vbl", "vbpc", "vbnc", "vbn",
-                              "vabn", "tail", "phi1", "phi1b", "foldp", "foldn"]
+    # fold and tail nets lowest, clocks on the top tracks beyond the supplies
+    shared = [net for net in ["foldp", "foldn", "tail", "ib1", "ib2", "vbl", "vbpc", "vbnc",
+                              "vbn", "vabn", "vdd", "vss", "phi1", "phi1b"]
               if count.get(net, 0) > 1]
     tracks, y = {}, height + CORE_MARGIN
     for net in shared:
