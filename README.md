@@ -31,52 +31,57 @@ makes the sample, early and hold phases.
 ## Results
 
 The table below is signoff's specification table (`spec/table.md`) from the
-CI run of commit 7e2439e on 2026-12-20 at 19:14, `.ci/run` in a fresh clone,
+CI run of commit b38d606 on 2026-12-21 at 03:59, `.ci/run` in a fresh clone,
 on the schematics with estimated wire loads. No block is drawn yet, so no
 figure comes from an extracted layout, and no figure comes from the model,
-which is not built yet. The noise row is an estimate from .noise in the
+which is not built yet. The noise rows are estimates from .noise in the
 static hold phase plus the sampled kT/C of the capacitor values, because
 ngspice has no periodic noise analysis. The rows below the stretch rows are
 the project's own rows for the cases of the design review. The run ended
-with SIGNOFF OPEN: the noise row and the CM error under mismatch are missed,
-the model row is not measured, and all three stand in `signoff/pending` with
-the parts not built yet.
+with SIGNOFF OPEN: every row that the transistors decide is met at every
+corner and mismatch sample, and only the model row, which is not measured
+yet, stands in `signoff/pending` with the parts not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -86.1 | dBc | ss_cold | -98.39 | -86.1 | met on the schematic |
-| settling of a full-scale step to 0.025 % of the step, relative to the final held value, from the start of the hold phase | at most 200 | 97.6 | ns | ss_hot | 68.18 | 97.6 | met on the schematic |
-| phase margin of the differential loop in the hold phase, 4 pF load per side | at least 60 | 85.76 | deg | ss_hot | 85.76 | 86.26 | met on the schematic |
-| phase margin of the common-mode feedback loop in the hold phase | at least 55 | 67.79 | deg | ff_cold | 67.79 | 71.94 | met on the schematic |
-| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3047 | mV | tt sample 5 | 0.0172 | 0.3047 | met on the schematic |
-| output offset change from trim code 32 to code 63 | at least 15 | 18.783 | mV | ff_cold | 18.783 | 23.507 | met on the schematic |
-| output offset change from trim code 32 to code 0, as a magnitude | at least 15 | 19.388 | mV | ff_cold | 19.388 | 24.265 | met on the schematic |
-| differential output noise in rms, estimate from .noise plus sampled kT/C, 85 C | at most 150 | 217.59 | uV | ff_cold temp=85 | 210.08 | 217.59 | missed on the schematic |
-| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.4654 | mW | tt | 2.4654 | 2.4654 | met on the schematic |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.4151 | mV | tt | 0.4151 | 0.4151 | met on the schematic |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.4354 | mV | ss_hot | 0.3687 | 0.4354 | met on the schematic |
-| time from the supply ramp reaching 90 % until every held output common mode stays within 5 mV of vcm | at most 10 | 3.6 | us | ff_cold | 3.1 | 3.6 | met on the schematic |
+| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -85.38 | dBc | ss_cold | -94.31 | -85.38 | met on the schematic |
+| settling of a full-scale step to 0.025 % of the step, relative to the final held value, from the start of the hold phase | at most 200 | 108.3 | ns | ss_hot | 79.03 | 108.3 | met on the schematic |
+| phase margin of the differential loop in the hold phase, 4 pF load per side | at least 60 | 72.86 | deg | ss_cold | 72.86 | 74.98 | met on the schematic |
+| phase margin of the common-mode feedback loop in the hold phase | at least 55 | 79.75 | deg | ff_cold | 79.75 | 81.79 | met on the schematic |
+| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3441 | mV | tt sample 10 | 0.0688 | 0.3441 | met on the schematic |
+| output offset change from trim code 32 to code 63 | at least 15 | 19.586 | mV | ff_cold | 19.586 | 22.638 | met on the schematic |
+| output offset change from trim code 32 to code 0, as a magnitude | at least 15 | 20.217 | mV | ff_cold | 20.217 | 23.367 | met on the schematic |
+| differential output noise in rms, estimate from .noise plus sampled kT/C, 85 C | at most 150 | 141.64 | uV | ff_cold temp=85 | 127.42 | 141.64 | met on the schematic |
+| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.8405 | mW | tt | 2.8405 | 2.8405 | met on the schematic |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.4484 | mV | tt | 0.4484 | 0.4484 | met on the schematic |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.5419 | mV | ff_cold | 0.4114 | 0.5419 | met on the schematic |
+| time from the supply ramp reaching 90 % until every held output common mode stays within 5 mV of vcm | at most 10 | 5.6 | us | ss_hot | 3.6 | 5.6 | met on the schematic |
 | magnitude of model THD minus transistor THD on the same 64-point record | at most 3 |  | dB |  |  |  | not measured |
-| THD at the typical corner | at most -80 | -96.03 | dBc | tt | -96.03 | -96.03 | met on the schematic (stretch) |
-| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 1.8944 | mV | tt sample 7 | 0.0015 | 1.8944 | met on the schematic (stretch) |
-| output CM error at the first measured sample after the lead-in | at most 5 | 2.597 | mV | ss_cold | 0.593 | 2.597 | met on the schematic |
-| output CM error at the first sample of the THD record | at most 5 | 2.563 | mV | ss_cold | 0.537 | 2.563 | met on the schematic |
-| output CM error at the first measured full-scale hold | at most 5 | 2.585 | mV | ss_cold | 0.569 | 2.585 | met on the schematic |
-| output CM error at the first held sample of the trim-range run | at most 5 | 2.533 | mV | ss_cold | 0.52 | 2.533 | met on the schematic |
-| output CM error at the first held sample of the power run | at most 5 | 1.576 | mV | tt | 1.576 | 1.576 | met on the schematic |
-| output CM error at the first held sample of each part's first trim session | at most 5 | 14.885 | mV | tt sample 17 | 0.566 | 14.885 | missed on the schematic |
-| low-frequency phase of the CM loop gain, near 0 for negative feedback | at least -45, at most 45 | -1.22 | deg | ss_hot | -1.22 | -0.95 | met on the schematic |
-| low-frequency phase of the differential loop gain, near 0 for negative feedback | at least -45, at most 45 | -16.03 | deg | ss_hot | -16.03 | -14.31 | met on the schematic |
-| OTA DC gain loss from mid-rail to 0.55 V from either rail | at most 3 | 1.9652 | dB | ss_hot | 1.2203 | 1.9652 | met on the schematic |
-| OTA DC gain loss from mid-rail to 0.50 V from either rail | at most 6 | 2.526 | dB | ss_hot | 1.5298 | 2.526 | met on the schematic |
-| OTA differential DC gain at mid-rail | at least 80 | 95.484 | dB | ss_hot | 95.484 | 96.772 | met on the schematic |
+| THD at the typical corner | at most -80 | -94.31 | dBc | tt | -94.31 | -94.31 | met on the schematic (stretch) |
+| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 0.2219 | mV | tt sample 9 | 0.0099 | 0.2219 | met on the schematic (stretch) |
+| output CM error at the first measured sample after the lead-in | at most 5 | 2.644 | mV | ff_cold | 0.772 | 2.644 | met on the schematic |
+| output CM error at the first sample of the THD record | at most 5 | 2.338 | mV | ff_cold | 0.437 | 2.338 | met on the schematic |
+| output CM error at the first measured full-scale hold | at most 5 | 2.344 | mV | ff_cold | 0.499 | 2.344 | met on the schematic |
+| output CM error at the first held sample of the trim-range run | at most 5 | 2.354 | mV | ff_cold | 0.605 | 2.354 | met on the schematic |
+| output CM error at the first held sample of the power run | at most 5 | 1.1815 | mV | tt | 1.1815 | 1.1815 | met on the schematic |
+| output CM error at the first held sample of each part's first trim session | at most 5 | 3.238 | mV | tt sample 7 | 0.001 | 3.238 | met on the schematic |
+| output CM error of the static hold phase, which the CM loop's DC gain sets | at least -5, at most 5 | 0.15165 | mV | tt | 0.063591 | 0.15165 | met on the schematic |
+| OTA share of the output noise, .noise of the static hold phase integrated from 1 kHz to 10 GHz, 85 C | at most 130 | 118.96 | uV | ff_cold temp=85 | 107.11 | 118.96 | met on the schematic |
+| low-frequency phase of the CM loop gain, near 0 for negative feedback | at least -45, at most 45 | -3.86 | deg | ff_cold | -3.86 | -3 | met on the schematic |
+| low-frequency phase of the differential loop gain, near 0 for negative feedback | at least -45, at most 45 | -3.56 | deg | ss_cold | -3.56 | -3.24 | met on the schematic |
+| OTA DC gain loss from mid-rail to 0.55 V from either rail | at most 3 | 2.287 | dB | ss_hot | 1.374 | 2.287 | met on the schematic |
+| OTA DC gain loss from mid-rail to 0.50 V from either rail | at most 6 | 2.952 | dB | ss_hot | 1.737 | 2.952 | met on the schematic |
+| OTA differential DC gain at mid-rail | at least 80 | 107.59 | dB | ss_hot | 107.59 | 110.9 | met on the schematic |
 | input TG Ron change over 0.59 V to 2.39 V | at most 8 | 3.2043 | ohm | ss_cold | 3.2043 | 3.2043 | met on the schematic |
-| phi1e falls this long before phi1 | at least 2, at most 4 | 2.2119 | ns | ff_cold | 2.2119 | 3.6301 | met on the schematic |
-| non-overlap from phi1 falling to phi2 rising | at least 3, at most 8 | 3.5425 | ns | ff_cold | 3.5425 | 6.649 | met on the schematic |
-| non-overlap from phi2 falling to phi1 rising | at least 3, at most 8 | 3.4856 | ns | ff_cold | 3.4856 | 6.8131 | met on the schematic |
-| clk falling to phi2 rising, both at half of vdd | at most 16 | 11.304 | ns | ss_hot | 6.4097 | 11.304 | met on the schematic |
-| phi2 falls this long after clk rises, where the SAR samples | at least 1.5 | 2.0606 | ns | ff_cold | 2.0606 | 3.774 | met on the schematic |
-| worst 10-90 % edge at the switch gates | at most 1 | 0.44972 | ns | ss_hot | 0.21276 | 0.44972 | met on the schematic |
+| phi1e falls this long before phi1 | at least 2, at most 4 | 2.2039 | ns | ff_cold | 2.2039 | 3.6043 | met on the schematic |
+| non-overlap from phi1 falling to phi2 rising | at least 3, at most 8 | 3.5478 | ns | ff_cold | 3.5478 | 6.6748 | met on the schematic |
+| non-overlap from phi2 falling to phi1 rising | at least 3, at most 8 | 3.4895 | ns | ff_cold | 3.4895 | 6.83 | met on the schematic |
+| clk falling to phi2 rising, both at half of vdd | at most 16 | 11.337 | ns | ss_hot | 6.4271 | 11.337 | met on the schematic |
+| phi2 falls this long after clk rises, where the SAR samples | at least 1.5 | 2.0584 | ns | ff_cold | 2.0584 | 3.7712 | met on the schematic |
+| worst 10-90 % edge at the switch gates | at most 1 | 0.50342 | ns | ss_hot | 0.2582 | 0.50342 | met on the schematic |
+| held differential output error at code 32 after the supply ramp, +0.9 V input, within the bound of the function row; codes 0 and 63 carry their own trim offset of about 20 mV and are printed only | at most 9 | 0.332 | mV | ss_hot | 0.201 | 0.332 | met on the schematic |
+| supply current over the last clock period after the ramp at each code, from 75 % of the least to 125 % of the greatest quiescent current of the corners (812 to 866 uA on the schematic), which a bias stuck at zero misses | at least 609, at most 1083 | 812.77 | uA | ss_cold | 812.77 | 866.92 | met on the schematic |
+| least distance of either Cs bottom plate inside the rails, from the fall of phi1e to the end of the hold, full-scale input of each sign | at least 0 | 245.41 | mV | ss_cold | 245.41 | 437.74 | met on the schematic |
 
 Corners are tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C), ss_cold (2.97 V,
 -20 C) and ff_cold (3.63 V, -20 C). Offset, drift and the trim rows use 20
@@ -128,19 +133,21 @@ pytest from PyPI, make from Debian) and runs `make check`.
 
 ## Cost of the benches
 
-The cost of each bench was read from the run folders of the same CI run,
-with all eight cores busy, so a bench alone runs somewhat faster.
+The cost of each bench was read from the run folders of the same CI run. All
+eight cores were busy, and other simulations shared the machine for part of
+the run, so a bench alone runs somewhat faster.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| thd | 4 corners | 10.6 min | 36.2 min |
-| trim | 20 samples at tt | 5.2 min | 92.8 min |
-| startup | 4 corners, 3 codes each | 7.8 min | 24.5 min |
-| settle | 4 corners | 2.2 min | 8.1 min |
-| trimrange | 4 corners | 2.2 min | 7.9 min |
-| function | 4 corners | 1.9 min | 7.2 min |
-| power | tt | 1.9 min | 1.9 min |
-| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 0.3 min | 3.0 min |
+| trim | 20 samples at tt | 5.1 min | 69.3 min |
+| thd | 4 corners | 8.9 min | 31.2 min |
+| startup | 4 corners, 3 codes each | 8.1 min | 29.2 min |
+| trimrange | 4 corners | 2.5 min | 9.3 min |
+| function | 4 corners | 2.3 min | 9.0 min |
+| settle | 4 corners | 2.1 min | 7.2 min |
+| plates | 4 corners | 1.8 min | 6.5 min |
+| power | tt | 2.7 min | 2.7 min |
+| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 1.8 min | 12.5 min |
 
-The whole CI run took 27.3 minutes on 8 cores (180 CPU-minutes), and the
-Python tests take under a second.
+The whole CI run took 24.7 minutes on 8 cores (177 CPU-minutes), and the
+Python tests take under two seconds.
