@@ -188,3 +188,41 @@ the supply ramp and slewed at 0.27 V/us to its working level near 1.1 V,
 and the start-up row took 9.6 us at ss_hot against 10 us. A third of the
 capacitance now goes to vdd, so the output rises with the supply to within
 about 0.15 V of its working level, and start-up takes 5.6 us at ss_hot.
+
+19. Clock coupling onto the CMFB refresh plates
+===============================================
+
+The first extracted core held its output CM 9.3 mV above vcm at tt in the
+THD bench, against 1.2 mV on the schematic. The Metal2 exits of the
+refresh capacitors' bottom plates ran 1.45 um above the phi2 line under
+the NMOS switch row, with 0.87 fF of coupling on each side. When phi2
+falls, that charge stays on the floating refresh capacitor and is shared
+into the sense capacitor on the next phase. Removing the clock couplings
+from the extracted netlist one group at a time showed that these two
+accounted for 4.5 mV and phi2b onto the integrator node for 1.2 mV. The
+bottom-plate exits now sit midway between the NMOS and PMOS clock lines,
+their coupling to phi2 is 0.12 fF, and the held CM error of the short
+check deck fell to 1.8 mV at tt.
+
+20. Finger-level netlist of the drawn core
+==========================================
+
+Magic writes every finger as a device of its own, 638 transistors for the
+108 of the schematic, and the noise bench ran six times slower on that
+netlist, too slow for the transient benches within the CI budget. The
+benches now run on a netlist in which the parallel fingers of each device
+are merged into one device with the summed width, areas and perimeters,
+and shorted dummies are dropped (make extracted). On the finger-level
+netlist the OTA noise at tt and 85 C read 106.5 uV against 112.3 uV on the
+merged one, which agrees with the schematic's 112.6 uV, so the merged
+netlist is also the conservative one for noise.
+
+21. Inner nets in included bench files
+======================================
+
+The first THD run on the extracted core failed at the operating point. The
+bench switches that tie the CMFB sense node to the outputs for the
+operating point named xdut.xcore.xcmfb.sense in an include file, a net
+that the flat extracted core calls xcmfb_sense, so the sense node had no
+DC path. The include files now tie both names, and the one that does not
+exist is a lone node on its switch.

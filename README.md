@@ -87,6 +87,50 @@ Corners are tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C), ss_cold (2.97 V,
 -20 C) and ff_cold (3.63 V, -20 C). Offset, drift and the trim rows use 20
 fixed-seed mismatch samples at tt.
 
+## Drawn core
+
+`pirsh_core` is drawn by `layout/pirsh_core.py`, a KLayout Python script that
+places the kit's PCells (library SG13_dev) at coordinates of its own and
+wires them with straight Metal1 to Metal4 segments. `make gds` runs it in
+the kit's Python (`$PYTHON_EXE`) and writes build/gds/pirsh_core.gds, which
+is never committed. The four blocks sit in a row under a channel of Metal4
+tracks, with every port of the core as a Metal3 pin on its top edge. The
+cell is 373.75 um by 196.80 um.
+
+![pirsh_core as drawn](doc/pirsh_core.png)
+
+The picture is made by `make plot` from the GDS. The blocks, from left to
+right, are drawn as follows.
+
+| Block | Matching |
+|---|---|
+| pirsh_trim | the 95 units of XMref and the six binary sources as one common-centroid array of 3 by 32 places with a ring of dummies; the replica pair side by side in its own well |
+| pirsh_ota | the input pair as a common-centroid quad (A B over B A) with dummies at both ends of each row; sinks, NMOS cascodes, PMOS loads and PMOS cascodes interdigitated in one row each with end dummies; Cc and the gate shunts as cap_cmim units mirrored about the centre line |
+| pirsh_corebias | each replica beside the device it copies, in the same orientation |
+| pirsh_cmfb | the sense and refresh capacitors as a 2 by 2 group mirrored about the centre line; the switch chain mirrored so that both sides see the same charge injection; the slow pair as A B B A A B B A in its own well |
+
+The channel holds the fold and tail nets lowest and the clocks on the top
+tracks, beyond the supplies. DRC runs the kit's KLayout deck (density and
+antenna rules are not run) and LVS compares Magic's extraction with the
+schematic, both from `signoff/pirsh_core.toml`. That configuration also
+holds the core's own rows, the hold-loop phase margins of the core alone
+with Cs, Cf and 4 pF on each output, at the four corners of the macro.
+
+Magic writes every finger as a device of its own. `make extracted` merges
+the parallel fingers of each device of Magic's netlist into one device with
+the summed width, areas and perimeters and drops the shorted dummies
+(`pirsh/extracted.py`), which takes the core from 638 transistors to the
+108 of the schematic, and every bench of `signoff/pirsh.toml` simulates the
+core from that netlist. The noise bench runs six times faster on it, and
+the OTA noise at tt and 85 C reads 112.3 uV on it against 106.5 uV on the
+finger-level netlist (noise bench at tt, both on the extracted core).
+
+Two faults are planted by signoff in a copy of the project. In
+cm_integrator_swapped the slow CM integrator's inputs are swapped in the
+schematic and in the layout alike, and the static CM error row catches it.
+In trim_fold_crossed the trim DAC's fold outputs land on each other's
+tracks, and LVS catches it.
+
 ## Power-up
 
 The macro has no power-up sequence of its own. vdd is applied with vcm, clk
@@ -104,9 +148,11 @@ Two commands cover the daily work:
 | Command | What it does |
 |---|---|
 | `make sim` | runs the whole macro at the typical corner (bench `function`) |
-| `make check` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | runs the Python tests, draws and extracts the core, then runs `signoff run` on every configuration in `signoff/` |
 
-`make bench BENCH=thd CORNER=ss_cold` runs one bench at one corner.
+`make bench BENCH=thd CORNER=ss_cold` runs one bench at one corner, and
+`make gds`, `make extracted` and `make plot` draw the core, extract it and
+redraw its picture.
 `make crossings` runs the block benches outside CI at the corner crossings
 (fast and hot at 2.97 V, and each slow or fast corner with the other
 corner's passives), and the THD bench at ss_cold with vcm 10 mV above
@@ -114,7 +160,8 @@ vdd/2. It takes about 12 minutes, writes the results, failures too, into
 doc/crossings.rst, and exits non-zero while a row is missed.
 
 The project needs `signoff`, the sign-off command installed on the design
-machines, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Its
+machines, together with ngspice, the IHP SG13G2 kit under `$PDK_ROOT` and
+the kit's KLayout Python as `$PYTHON_EXE`. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the open list, `signoff/pending`, which
 CI prints on every run. `.ci/run` installs what the tests import (numpy and
@@ -126,10 +173,11 @@ pytest from PyPI, make from Debian) and runs `make check`.
 |---|---|
 | circuit/ | one subcircuit a file, with the top level pirsh.sp |
 | bench/ | ngspice decks, their include files, and the scripts a bench runs after its deck |
-| pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure |
-| tests/ | tests of the Python, with inputs in tests/cases/ |
+| layout/ | the KLayout script of the drawn core and the script of its picture |
+| pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure, the merging of the extracted netlist |
+| tests/ | tests of the Python, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the open list |
-| doc/ | the design review table, the notes on design failures and the corner-crossing results |
+| doc/ | the design review table, the notes on design failures, the corner-crossing results and the picture of the drawn core |
 
 ## Cost of the benches
 
