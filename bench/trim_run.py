@@ -30,7 +30,10 @@ Rinn    vcmsrc inn    100
 {trim}
 .csparam stop={stop}
 
-.option method=gear reltol=1e-3
+* rshunt puts 1 Tohm from every node to ground, far below any current of
+* the macro. Without it one mismatch sample of the extracted core found no
+* operating point at -20 C.
+.option method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale

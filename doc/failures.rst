@@ -226,3 +226,12 @@ operating point named xdut.xcore.xcmfb.sense in an include file, a net
 that the flat extracted core calls xcmfb_sense, so the sense node had no
 DC path. The include files now tie both names, and the one that does not
 exist is a lone node on its switch.
+
+22. Operating point of one trimmed part at -20 C
+================================================
+
+In the first CI run on the extracted core, the drift run at -20 C of
+mismatch sample 3 found no operating point (gmin and source stepping both
+failed), so the trim bench gave no offset for that part. The trim decks now
+set rshunt to 1 Tohm, a path to ground at every node that carries a few pA
+at most, and that run converges.
