@@ -227,11 +227,15 @@ that the flat extracted core calls xcmfb_sense, so the sense node had no
 DC path. The include files now tie both names, and the one that does not
 exist is a lone node on its switch.
 
-22. Operating point of one trimmed part at -20 C
-================================================
+22. Operating point of trimmed parts at -20 C
+=============================================
 
-In the first CI run on the extracted core, the drift run at -20 C of
-mismatch sample 3 found no operating point (gmin and source stepping both
-failed), so the trim bench gave no offset for that part. The trim decks now
-set rshunt to 1 Tohm, a path to ground at every node that carries a few pA
-at most, and that run converges.
+In the first CI runs on the extracted core, the drift run at -20 C of one
+mismatch sample (sample 3, then sample 2 in the next run) found no
+operating point, with gmin and source stepping both failing at the well
+diode of an input TG, so the trim bench gave no offset for that part. The
+benches that start in the sample phase now guide both TG wells to mid-rail
+with a nodeset, and the trim decks also set rshunt to 1 Tohm, a path to
+ground at every node that carries a few pA at most. With both, the
+operating points of all 20 samples at -20 C, 27 C and 85 C converge (the
+decks of the failed CI run, rerun with a 20 ns transient).
