@@ -15,11 +15,6 @@ Saidpx  outp   xdut.xcore.xcmfb_sense  aid  0  aidswitch
 Saidnx  outn   xdut.xcore.xcmfb_sense  aid  0  aidswitch
 .model aidswitch sw(vt=0.5 vh=0.1 ron=1k roff=1e15)
 
-* The input TG wells follow the plates in the sample phase, and mid-rail
-* guides them there. Without it some mismatch samples of the trim bench
-* found no operating point at -20 C.
-.nodeset v(xdut.xsamp.xinp.well)={vdd/2} v(xdut.xsamp.xinn.well)={vdd/2}
-
 * The clock generator's latches are guided to the sample state that clk
 * high sets, where gmin and source stepping alone fail.
 .nodeset v(xdut.phi1)={vdd} v(xdut.phi1b)=0 v(xdut.phi1e)={vdd} v(xdut.phi1eb)=0

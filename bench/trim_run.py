@@ -30,16 +30,17 @@ Rinn    vcmsrc inn    100
 {trim}
 .csparam stop={stop}
 
-* rshunt puts 1 Tohm from every node to ground, far below any current of
-* the macro. Without it one mismatch sample of the extracted core found no
-* operating point at -20 C.
-.option method=gear reltol=1e-3 rshunt=1e12
+.option method=gear reltol=1e-3
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(clk) v(outp) v(outn) v(vcm) v(lead)
+* Where gmin and source stepping fail, as they do for a few mismatch
+* samples of the extracted core, a 10 us transient in 10 ns steps finds the
+* operating point instead of ngspice's default 100 ns steps.
+optran 1 1 1 10n 10u 0
 tran 0.1n $&stop 0 10n
 wrdata {name}.dat v(clk) v(outp) v(outn) v(vcm) v(lead)
 .endc

@@ -227,15 +227,16 @@ that the flat extracted core calls xcmfb_sense, so the sense node had no
 DC path. The include files now tie both names, and the one that does not
 exist is a lone node on its switch.
 
-22. Operating point of trimmed parts at -20 C
-=============================================
+22. Operating point of trimmed parts
+====================================
 
-In the first CI runs on the extracted core, the drift run at -20 C of one
-mismatch sample (sample 3, then sample 2 in the next run) found no
-operating point, with gmin and source stepping both failing at the well
-diode of an input TG, so the trim bench gave no offset for that part. The
-benches that start in the sample phase now guide both TG wells to mid-rail
-with a nodeset, and the trim decks also set rshunt to 1 Tohm, a path to
-ground at every node that carries a few pA at most. With both, the
-operating points of all 20 samples at -20 C, 27 C and 85 C converge (the
-decks of the failed CI run, rerun with a 20 ns transient).
+In the first CI runs on the extracted core, one trim session of one
+mismatch sample found no operating point: gmin stepping, source stepping
+and ngspice's transient operating point in 100 ns steps all failed at the
+well diode of an input TG. Which sample failed moved with every small
+change of the deck (sample 3 at -20 C, then sample 2 at -20 C with a 1 Tohm
+shunt at every node, then sample 15 at 27 C with a nodeset on the TG
+wells), so neither of those stayed. The trim decks now take the transient
+operating point in 10 ns steps over 10 us, which is used only where the
+other methods fail. The decks of all four sessions of the 20 samples from
+the last failed run, rerun that way with a 20 ns transient, all converge.
