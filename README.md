@@ -31,61 +31,108 @@ makes the sample, early and hold phases.
 ## Results
 
 The table below is signoff's specification table (`spec/table.md`) from the
-CI run of commit b38d606 on 2026-12-21 at 03:59, `.ci/run` in a fresh clone,
-on the schematics with estimated wire loads. No block is drawn yet, so no
-figure comes from an extracted layout, and no figure comes from the model,
-which is not built yet. The noise rows are estimates from .noise in the
-static hold phase plus the sampled kT/C of the capacitor values, because
-ngspice has no periodic noise analysis. The rows below the stretch rows are
-the project's own rows for the cases of the design review. The run ended
-with SIGNOFF OPEN: every row that the transistors decide is met at every
-corner and mismatch sample, and only the model row, which is not measured
-yet, stands in `signoff/pending` with the parts not built yet.
+CI run of commit 956a531 on 2026-12-21 at 06:20, `.ci/run` in a fresh clone.
+`pirsh_core` is simulated from its extracted netlist (Magic's, with parallel
+fingers merged), and the sampler, the clock generator and the bias from
+their schematics with estimated wire loads. signoff's Status column says
+"on the schematic" for every row because those leaf blocks are not drawn;
+the last column, added here, names the netlist that decides each row. The
+clock-generator and TG rows come from benches of those blocks alone, so
+their figures are schematic figures. The noise rows are estimates from
+.noise in the static hold phase plus the sampled kT/C of the capacitor
+values, because ngspice has no periodic noise analysis. No figure comes from
+the model, which is not built yet. The rows below the stretch rows are the
+project's own rows for the cases of the design review. The run ended with
+SIGNOFF OPEN for the macro: every row that the transistors decide is met at
+every corner and mismatch sample, and only the model row, not measured yet,
+stands in `signoff/pending` with the parts not built yet.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -85.38 | dBc | ss_cold | -94.31 | -85.38 | met on the schematic |
-| settling of a full-scale step to 0.025 % of the step, relative to the final held value, from the start of the hold phase | at most 200 | 108.3 | ns | ss_hot | 79.03 | 108.3 | met on the schematic |
-| phase margin of the differential loop in the hold phase, 4 pF load per side | at least 60 | 72.86 | deg | ss_cold | 72.86 | 74.98 | met on the schematic |
-| phase margin of the common-mode feedback loop in the hold phase | at least 55 | 79.75 | deg | ff_cold | 79.75 | 81.79 | met on the schematic |
-| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3441 | mV | tt sample 10 | 0.0688 | 0.3441 | met on the schematic |
-| output offset change from trim code 32 to code 63 | at least 15 | 19.586 | mV | ff_cold | 19.586 | 22.638 | met on the schematic |
-| output offset change from trim code 32 to code 0, as a magnitude | at least 15 | 20.217 | mV | ff_cold | 20.217 | 23.367 | met on the schematic |
-| differential output noise in rms, estimate from .noise plus sampled kT/C, 85 C | at most 150 | 141.64 | uV | ff_cold temp=85 | 127.42 | 141.64 | met on the schematic |
-| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.8405 | mW | tt | 2.8405 | 2.8405 | met on the schematic |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.4484 | mV | tt | 0.4484 | 0.4484 | met on the schematic |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.5419 | mV | ff_cold | 0.4114 | 0.5419 | met on the schematic |
-| time from the supply ramp reaching 90 % until every held output common mode stays within 5 mV of vcm | at most 10 | 5.6 | us | ss_hot | 3.6 | 5.6 | met on the schematic |
-| magnitude of model THD minus transistor THD on the same 64-point record | at most 3 |  | dB |  |  |  | not measured |
-| THD at the typical corner | at most -80 | -94.31 | dBc | tt | -94.31 | -94.31 | met on the schematic (stretch) |
-| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 0.2219 | mV | tt sample 9 | 0.0099 | 0.2219 | met on the schematic (stretch) |
-| output CM error at the first measured sample after the lead-in | at most 5 | 2.644 | mV | ff_cold | 0.772 | 2.644 | met on the schematic |
-| output CM error at the first sample of the THD record | at most 5 | 2.338 | mV | ff_cold | 0.437 | 2.338 | met on the schematic |
-| output CM error at the first measured full-scale hold | at most 5 | 2.344 | mV | ff_cold | 0.499 | 2.344 | met on the schematic |
-| output CM error at the first held sample of the trim-range run | at most 5 | 2.354 | mV | ff_cold | 0.605 | 2.354 | met on the schematic |
-| output CM error at the first held sample of the power run | at most 5 | 1.1815 | mV | tt | 1.1815 | 1.1815 | met on the schematic |
-| output CM error at the first held sample of each part's first trim session | at most 5 | 3.238 | mV | tt sample 7 | 0.001 | 3.238 | met on the schematic |
-| output CM error of the static hold phase, which the CM loop's DC gain sets | at least -5, at most 5 | 0.15165 | mV | tt | 0.063591 | 0.15165 | met on the schematic |
-| OTA share of the output noise, .noise of the static hold phase integrated from 1 kHz to 10 GHz, 85 C | at most 130 | 118.96 | uV | ff_cold temp=85 | 107.11 | 118.96 | met on the schematic |
-| low-frequency phase of the CM loop gain, near 0 for negative feedback | at least -45, at most 45 | -3.86 | deg | ff_cold | -3.86 | -3 | met on the schematic |
-| low-frequency phase of the differential loop gain, near 0 for negative feedback | at least -45, at most 45 | -3.56 | deg | ss_cold | -3.56 | -3.24 | met on the schematic |
-| OTA DC gain loss from mid-rail to 0.55 V from either rail | at most 3 | 2.287 | dB | ss_hot | 1.374 | 2.287 | met on the schematic |
-| OTA DC gain loss from mid-rail to 0.50 V from either rail | at most 6 | 2.952 | dB | ss_hot | 1.737 | 2.952 | met on the schematic |
-| OTA differential DC gain at mid-rail | at least 80 | 107.59 | dB | ss_hot | 107.59 | 110.9 | met on the schematic |
-| input TG Ron change over 0.59 V to 2.39 V | at most 8 | 3.2043 | ohm | ss_cold | 3.2043 | 3.2043 | met on the schematic |
-| phi1e falls this long before phi1 | at least 2, at most 4 | 2.2039 | ns | ff_cold | 2.2039 | 3.6043 | met on the schematic |
-| non-overlap from phi1 falling to phi2 rising | at least 3, at most 8 | 3.5478 | ns | ff_cold | 3.5478 | 6.6748 | met on the schematic |
-| non-overlap from phi2 falling to phi1 rising | at least 3, at most 8 | 3.4895 | ns | ff_cold | 3.4895 | 6.83 | met on the schematic |
-| clk falling to phi2 rising, both at half of vdd | at most 16 | 11.337 | ns | ss_hot | 6.4271 | 11.337 | met on the schematic |
-| phi2 falls this long after clk rises, where the SAR samples | at least 1.5 | 2.0584 | ns | ff_cold | 2.0584 | 3.7712 | met on the schematic |
-| worst 10-90 % edge at the switch gates | at most 1 | 0.50342 | ns | ss_hot | 0.2582 | 0.50342 | met on the schematic |
-| held differential output error at code 32 after the supply ramp, +0.9 V input, within the bound of the function row; codes 0 and 63 carry their own trim offset of about 20 mV and are printed only | at most 9 | 0.332 | mV | ss_hot | 0.201 | 0.332 | met on the schematic |
-| supply current over the last clock period after the ramp at each code, from 75 % of the least to 125 % of the greatest quiescent current of the corners (812 to 866 uA on the schematic), which a bias stuck at zero misses | at least 609, at most 1083 | 812.77 | uA | ss_cold | 812.77 | 866.92 | met on the schematic |
-| least distance of either Cs bottom plate inside the rails, from the fall of phi1e to the end of the hold, full-scale input of each sign | at least 0 | 245.41 | mV | ss_cold | 245.41 | 437.74 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -85.22 | dBc | ss_cold | -92.74 | -85.22 | met on the schematic | extracted core |
+| settling of a full-scale step to 0.025 % of the step, relative to the final held value, from the start of the hold phase | at most 200 | 107.28 | ns | ss_hot | 78.12 | 107.28 | met on the schematic | extracted core |
+| phase margin of the differential loop in the hold phase, 4 pF load per side | at least 60 | 72.6 | deg | ss_cold | 72.6 | 74.86 | met on the schematic | extracted core |
+| phase margin of the common-mode feedback loop in the hold phase | at least 55 | 79.58 | deg | ff_cold | 79.58 | 81.87 | met on the schematic | extracted core |
+| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3552 | mV | tt sample 5 | 0.0031 | 0.3552 | met on the schematic | extracted core |
+| output offset change from trim code 32 to code 63 | at least 15 | 17.902 | mV | ff_cold | 17.902 | 21.027 | met on the schematic | extracted core |
+| output offset change from trim code 32 to code 0, as a magnitude | at least 15 | 18.478 | mV | ff_cold | 18.478 | 21.704 | met on the schematic | extracted core |
+| differential output noise in rms, estimate from .noise plus sampled kT/C, 85 C | at most 150 | 141.68 | uV | ff_cold temp=85 | 127.43 | 141.68 | met on the schematic | estimate on the extracted core |
+| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.8451 | mW | tt | 2.8451 | 2.8451 | met on the schematic | extracted core |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.3426 | mV | tt | 0.3426 | 0.3426 | met on the schematic | extracted core |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.3795 | mV | ff_cold | 0.3424 | 0.3795 | met on the schematic | extracted core |
+| time from the supply ramp reaching 90 % until every held output common mode stays within 5 mV of vcm | at most 10 | 5.1 | us | ss_hot | 3.6 | 5.1 | met on the schematic | extracted core |
+| magnitude of model THD minus transistor THD on the same 64-point record | at most 3 |  | dB |  |  |  | not measured | model, not built |
+| THD at the typical corner | at most -80 | -92.07 | dBc | tt | -92.07 | -92.07 | met on the schematic (stretch) | extracted core |
+| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 0.3038 | mV | tt sample 15 | 0.0019 | 0.3038 | met on the schematic (stretch) | extracted core |
+| output CM error at the first measured sample after the lead-in | at most 5 | 3.13 | mV | ff_cold | 1.613 | 3.13 | met on the schematic | extracted core |
+| output CM error at the first sample of the THD record | at most 5 | 3.318 | mV | ff_cold | 0.905 | 3.318 | met on the schematic | extracted core |
+| output CM error at the first measured full-scale hold | at most 5 | 3.34 | mV | ff_cold | 0.907 | 3.34 | met on the schematic | extracted core |
+| output CM error at the first held sample of the trim-range run | at most 5 | 3.143 | mV | ff_cold | 1.209 | 3.143 | met on the schematic | extracted core |
+| output CM error at the first held sample of the power run | at most 5 | 1.9678 | mV | tt | 1.9678 | 1.9678 | met on the schematic | extracted core |
+| output CM error at the first held sample of each part's first trim session | at most 5 | 3.244 | mV | tt sample 20 | 0.275 | 3.244 | met on the schematic | extracted core |
+| output CM error of the static hold phase, which the CM loop's DC gain sets | at least -5, at most 5 | 0.15284 | mV | tt | 0.082931 | 0.15284 | met on the schematic | extracted core |
+| OTA share of the output noise, .noise of the static hold phase integrated from 1 kHz to 10 GHz, 85 C | at most 130 | 118.68 | uV | ff_cold temp=85 | 106.87 | 118.68 | met on the schematic | estimate on the extracted core |
+| low-frequency phase of the CM loop gain, near 0 for negative feedback | at least -45, at most 45 | -1.89 | deg | ss_cold | -1.89 | -1.58 | met on the schematic | extracted core |
+| low-frequency phase of the differential loop gain, near 0 for negative feedback | at least -45, at most 45 | -25.23 | deg | ff_cold | -25.23 | -18.65 | met on the schematic | extracted core |
+| OTA DC gain loss from mid-rail to 0.55 V from either rail | at most 3 | 2.287 | dB | ss_hot | 1.374 | 2.287 | met on the schematic | extracted core |
+| OTA DC gain loss from mid-rail to 0.50 V from either rail | at most 6 | 2.951 | dB | ss_hot | 1.737 | 2.951 | met on the schematic | extracted core |
+| OTA differential DC gain at mid-rail | at least 80 | 107.62 | dB | ss_hot | 107.62 | 110.93 | met on the schematic | extracted core |
+| input TG Ron change over 0.59 V to 2.39 V | at most 8 | 3.2043 | ohm | ss_cold | 3.2043 | 3.2043 | met on the schematic | schematic |
+| phi1e falls this long before phi1 | at least 2, at most 4 | 2.2039 | ns | ff_cold | 2.2039 | 3.6043 | met on the schematic | schematic |
+| non-overlap from phi1 falling to phi2 rising | at least 3, at most 8 | 3.5478 | ns | ff_cold | 3.5478 | 6.6748 | met on the schematic | schematic |
+| non-overlap from phi2 falling to phi1 rising | at least 3, at most 8 | 3.4895 | ns | ff_cold | 3.4895 | 6.83 | met on the schematic | schematic |
+| clk falling to phi2 rising, both at half of vdd | at most 16 | 11.337 | ns | ss_hot | 6.4271 | 11.337 | met on the schematic | schematic |
+| phi2 falls this long after clk rises, where the SAR samples | at least 1.5 | 2.0584 | ns | ff_cold | 2.0584 | 3.7712 | met on the schematic | schematic |
+| worst 10-90 % edge at the switch gates | at most 1 | 0.50342 | ns | ss_hot | 0.2582 | 0.50342 | met on the schematic | schematic |
+| held differential output error at code 32 after the supply ramp, +0.9 V input, within the bound of the function row; codes 0 and 63 carry their own trim offset of about 20 mV and are printed only | at most 9 | 0.342 | mV | ss_hot | 0.207 | 0.342 | met on the schematic | extracted core |
+| supply current over the last clock period after the ramp at each code, from 75 % of the least to 125 % of the greatest quiescent current of the corners (812 to 866 uA on the schematic), which a bias stuck at zero misses | at least 609, at most 1083 | 813.97 | uA | ss_cold | 813.97 | 868.31 | met on the schematic | extracted core |
+| least distance of either Cs bottom plate inside the rails, from the fall of phi1e to the end of the hold, full-scale input of each sign | at least 0 | 230.43 | mV | ss_cold | 230.43 | 409.38 | met on the schematic | extracted core |
 
 Corners are tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C), ss_cold (2.97 V,
 -20 C) and ff_cold (3.63 V, -20 C). Offset, drift and the trim rows use 20
 fixed-seed mismatch samples at tt.
+
+### The core alone
+
+`signoff/pirsh_core.toml` ended with SIGNOFF PASS in the same run: DRC with
+zero errors, LVS matched, the merged netlist accepted, the planted layout
+fault caught, and its own rows, from the extracted core with Cs, Cf and the SAR's
+4 pF on each output, met at the four corners.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the differential loop in hold, the core alone with Cs, Cf and 4 pF per side | at least 60 | 74.79 | deg | ss_cold | 74.79 | 76.59 | met |
+| phase margin of the common-mode loop in hold, the core alone with Cs, Cf and 4 pF per side | at least 55 | 80.19 | deg | ff_cold | 80.19 | 82.45 | met |
+
+### Extracted core against the schematic
+
+THD and settling are met at every corner on the extracted core. The table
+compares them with the CI run of commit b38d606, the same circuit on the
+schematic with estimated wire loads, and gives the margin of the extracted
+figure to its limit.
+
+| Corner | THD, schematic | THD, extracted core | Margin to -72 dBc | Settling, schematic | Settling, extracted core | Margin to 200 ns |
+|---|---|---|---|---|---|---|
+| tt | -94.31 dBc | -92.07 dBc | 20.1 dB | 92.5 ns | 91.5 ns | 108.5 ns |
+| ss_hot | -90.13 dBc | -90.23 dBc | 18.2 dB | 108.3 ns | 107.3 ns | 92.7 ns |
+| ss_cold | -85.38 dBc | -85.22 dBc | 13.2 dB | 98.0 ns | 97.0 ns | 103.0 ns |
+| ff_cold | -93.79 dBc | -92.74 dBc | 20.7 dB | 79.0 ns | 78.1 ns | 121.9 ns |
+
+The worst figures that moved by more than 5 % between the two runs are
+these. The held output CM errors of the transient benches rose from at most
+2.6 mV to at most 3.3 mV (settle at ff_cold), after the clock coupling of
+the first drawn CMFB had taken them to 9.3 mV at tt (design failure 19).
+The trim reach fell by 7 to 9 %, to 17.9 mV up and 18.5 mV down at ff_cold
+against 15 mV. The held-sample error of the function row fell from 0.54 to
+0.38 mV. The low-frequency phase of the differential loop gain moved from
+-3.6 to -25 deg against a bound of 45 deg, which puts the first pole of the
+loop gain near 2 Hz (its cause was not traced), and that of the CM loop
+from -3.9 to -1.9 deg. The
+drift stretch row rose from 0.22 to 0.30 mV against 2 mV. The start-up time
+at ss_hot fell from 5.6 to 5.1 us, and the bottom-plate margin at ss_cold
+from 245 to 230 mV. The worst figures of noise, power, the phase margins,
+the trimmed offset, the gain rows and the clock rows moved by less than
+5 %.
 
 ## Drawn core
 
@@ -122,8 +169,9 @@ the summed width, areas and perimeters and drops the shorted dummies
 (`pirsh/extracted.py`), which takes the core from 638 transistors to the
 108 of the schematic, and every bench of `signoff/pirsh.toml` simulates the
 core from that netlist. The noise bench runs six times faster on it, and
-the OTA noise at tt and 85 C reads 112.3 uV on it against 106.5 uV on the
-finger-level netlist (noise bench at tt, both on the extracted core).
+the OTA noise at tt and 85 C read 112.3 uV on it against 106.5 uV on the
+finger-level netlist (noise bench at tt, both extracted from the first
+drawn layout).
 
 Two faults are planted by signoff in a copy of the project. In
 cm_integrator_swapped the slow CM integrator's inputs are swapped in the
@@ -181,21 +229,22 @@ pytest from PyPI, make from Debian) and runs `make check`.
 
 ## Cost of the benches
 
-The cost of each bench was read from the run folders of the same CI run. All
-eight cores were busy, and other simulations shared the machine for part of
-the run, so a bench alone runs somewhat faster.
+The cost of each bench was read from the run folders of the same CI run,
+with all eight cores busy, so a bench alone runs somewhat faster.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| trim | 20 samples at tt | 5.1 min | 69.3 min |
-| thd | 4 corners | 8.9 min | 31.2 min |
-| startup | 4 corners, 3 codes each | 8.1 min | 29.2 min |
-| trimrange | 4 corners | 2.5 min | 9.3 min |
-| function | 4 corners | 2.3 min | 9.0 min |
-| settle | 4 corners | 2.1 min | 7.2 min |
-| plates | 4 corners | 1.8 min | 6.5 min |
-| power | tt | 2.7 min | 2.7 min |
-| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 1.8 min | 12.5 min |
+| trim | 20 samples at tt | 3.1 min | 56.8 min |
+| thd | 4 corners | 9.7 min | 32.5 min |
+| startup | 4 corners, 3 codes each | 7.6 min | 24.6 min |
+| settle | 4 corners | 2.2 min | 7.2 min |
+| function | 4 corners | 1.9 min | 5.7 min |
+| plates | 4 corners | 1.5 min | 4.8 min |
+| trimrange | 4 corners | 1.4 min | 4.7 min |
+| power | tt | 1.5 min | 1.5 min |
+| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 1.3 min | 8.5 min |
 
-The whole CI run took 24.7 minutes on 8 cores (177 CPU-minutes), and the
-Python tests take under two seconds.
+`make gds` and `make extracted` take about a minute before the benches, and
+`signoff/pirsh_core.toml` (DRC, LVS and the core's own bench) about a
+minute after them. The whole CI run took 22.9 minutes on 8 cores (146
+CPU-minutes of benches), and the Python tests take under two seconds.
