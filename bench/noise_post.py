@@ -7,8 +7,9 @@ import os
 import re
 from pathlib import Path
 
-from pirsh.noise import (device_powers, flat_devices, group_powers, net_capacitance,
-                         net_groups, read_print)
+from pirsh.extracted import flat_devices, net_capacitance
+from pirsh.noise import device_powers, group_powers, net_groups, read_print
+from pirsh.ramp_table import read_figures
 
 BOLTZMANN = 1.380649e-23
 
@@ -49,19 +50,6 @@ NET_RULES = [
 CORE = re.compile(r"(?:^|\.)xcore\.(x[^.]+)\.")
 
 
-def run_figures(path):
-    """Figures that the deck printed as 'name = number'."""
-    figures = {}
-    for line in Path(path).read_text().splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                continue
-    return figures
-
-
 def core_groups(devices, cells):
     """Group of each device of the core when the core is extracted."""
     flat = flat_devices(cells, "pirsh_core")
@@ -78,9 +66,12 @@ def core_groups(devices, cells):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    figures = run_figures(folder / "run.log")
+    try:
+        figures = read_figures((folder / "run.log").read_text())
+    except ValueError as error:
+        raise SystemExit(f"noise_post: run.log: {error}") from None
     needed = ["noise_ota_uv", "kelvin", "cs_pf", "cf_pf", "cgg_pf", "sampler_wire_pf"]
-    missing = [name for name in needed if not math.isfinite(figures.get(name, math.nan))]
+    missing = [name for name in needed if name not in figures]
     if missing:
         raise SystemExit(f"noise_post: run.log lacks {', '.join(missing)}")
     cells = (folder / "cells.spice").read_text()

@@ -363,6 +363,54 @@ def ota_alternate(fingers, even, odd):
     return [even if k % 2 == 0 else odd for k in range(fingers + 1)]
 
 
+def ota_mirror_row(d, cell, band, kind, y, fingers, finger, length, supply, drains, gate):
+    """One mirror pair in a single active, sources on supply and the drains
+    alternating as drains[0] drains[1] drains[1] drains[0] .., with a dummy
+    at each end. Returns the left edge of the row."""
+    width = ota_span(fingers, length)
+    x = OTA_CENTRE - width / 2
+    nets = []
+    for k in range(fingers + 1):
+        if k % 2:
+            nets.append(supply)
+        else:
+            nets.append(drains[0] if k % 4 == 0 else drains[1])
+    ota_device(d, cell, band, kind, finger, length, x, y, nets, gate)
+
+    dummy = ota_span(1, length)
+    for xd in (x - OTA_GAP - dummy, x + width + OTA_GAP):
+        ota_device(d, cell, band, kind, finger, length, xd, y, [supply, supply])
+    return x - OTA_GAP - dummy
+
+
+def ota_cascode_row(d, cell, band, kind, y, group, reset, supply, source, drain, gate):
+    """Cascode fingers in groups A BB A | B AA B, with a dummy at each end and
+    the reset switch on the centre line. reset is (finger, length, nets,
+    gate) of the switch. Returns the left edge of the row."""
+    groups = ["dummy", group, 2 * group, group, "reset", group, 2 * group, group, "dummy"]
+    owners = [None, "p", "n", "p", None, "n", "p", "n", None]
+    reset_finger, reset_length, reset_nets, reset_gate = reset
+    widths = []
+    for size in groups:
+        if size == "dummy":
+            widths.append(ota_span(1, 1.0))
+        elif size == "reset":
+            widths.append(ota_span(1, reset_length))
+        else:
+            widths.append(ota_span(size, 1.0))
+    total = sum(widths) + OTA_GAP * (len(groups) - 1)
+    left = OTA_CENTRE - total / 2
+    for size, owner, x in zip(groups, owners, ota_row(widths, left)):
+        if size == "dummy":
+            ota_device(d, cell, band, kind, 10.0, 1.0, x, y, [supply, supply])
+        elif size == "reset":
+            ota_device(d, cell, band, kind, reset_finger, reset_length, x, y, reset_nets, reset_gate)
+        else:
+            nets = ota_alternate(size, source + owner, drain + owner)
+            ota_device(d, cell, band, kind, 10.0, 1.0, x, y, nets, gate)
+    return left
+
+
 # ----------------------------------------------------------------------------
 # PMOS loads, one interdigitated array
 # ----------------------------------------------------------------------------
@@ -377,22 +425,7 @@ def draw_loads(d, cell, columns):
     })
 
     # drains A BB AA .. AA B, so both halves share one centroid
-    fingers = 26
-    width = ota_span(fingers, 4.0)
-    x = OTA_CENTRE - width / 2
-    nets = []
-    for k in range(fingers + 1):
-        if k % 2:
-            nets.append("vdd")
-        else:
-            nets.append("pcp" if k % 4 == 0 else "pcn")
-    ota_device(d, cell, band, "p", 10.0, 4.0, x, y, nets, "vbl")
-
-    dummy = ota_span(1, 4.0)
-    for xd in (x - OTA_GAP - dummy, x + width + OTA_GAP):
-        ota_device(d, cell, band, "p", 10.0, 4.0, xd, y, ["vdd", "vdd"])
-
-    left = x - OTA_GAP - dummy
+    left = ota_mirror_row(d, cell, band, "p", y, 26, 10.0, 4.0, "vdd", ("pcp", "pcn"), "vbl")
     d.box(cell, "tgo", left - 0.62, y - 0.62, ota_mirror(left) + 0.62, y + 10.62)
     d.box(cell, "psd", left - 0.18, y - 0.40, ota_mirror(left) + 0.18, y + 10.40)
     ota_tap(d, cell, "n", 17.5, ota_mirror(17.5), y - 1.9, rail=True)
@@ -431,27 +464,9 @@ def draw_cascodes(d, cell, columns):
         "rail":  (y - 1.4, 0.6),
     })
 
-    # groups of 12 fingers A BB A | B AA B, reset switch on the centre line
-    groups = ["dummy", 12, 24, 12, "reset", 12, 24, 12, "dummy"]
-    owners = [None, "p", "n", "p", None, "n", "p", "n", None]
-    widths = []
-    for group in groups:
-        if group == "dummy":
-            widths.append(ota_span(1, 1.0))
-        elif group == "reset":
-            widths.append(ota_span(1, 0.4))
-        else:
-            widths.append(ota_span(group, 1.0))
-    total = sum(widths) + OTA_GAP * (len(groups) - 1)
-    left = OTA_CENTRE - total / 2
-    for group, owner, x in zip(groups, owners, ota_row(widths, left)):
-        if group == "dummy":
-            ota_device(d, cell, band, "p", 10.0, 1.0, x, y, ["vdd", "vdd"])
-        elif group == "reset":
-            ota_device(d, cell, band, "p", 4.0, 0.4, x, y, ["gpp", "gpn"], "phi1b")
-        else:
-            nets = ota_alternate(group, "pc" + owner, "gp" + owner)
-            ota_device(d, cell, band, "p", 10.0, 1.0, x, y, nets, "vbpc")
+    # groups of 12 fingers
+    left = ota_cascode_row(d, cell, band, "p", y, 12, (4.0, 0.4, ["gpp", "gpn"], "phi1b"),
+                           "vdd", "pc", "gp", "vbpc")
 
     # class-AB and output devices, n side mirrored
     xab = left - OTA_SIDE_GAP - ota_span(3, 0.5)
@@ -572,27 +587,9 @@ def draw_folds(d, cell, columns):
         "rail":  (y - 1.3, 0.6),
     })
 
-    # groups of 6 fingers A BB A | B AA B, reset switch on the centre line
-    groups = ["dummy", 6, 12, 6, "reset", 6, 12, 6, "dummy"]
-    owners = [None, "p", "n", "p", None, "n", "p", "n", None]
-    widths = []
-    for group in groups:
-        if group == "dummy":
-            widths.append(ota_span(1, 1.0))
-        elif group == "reset":
-            widths.append(ota_span(1, 0.45))
-        else:
-            widths.append(ota_span(group, 1.0))
-    total = sum(widths) + OTA_GAP * (len(groups) - 1)
-    left = OTA_CENTRE - total / 2
-    for group, owner, x in zip(groups, owners, ota_row(widths, left)):
-        if group == "dummy":
-            ota_device(d, cell, band, "n", 10.0, 1.0, x, y, ["vss", "vss"])
-        elif group == "reset":
-            ota_device(d, cell, band, "n", 2.0, 0.45, x, y, ["gnp", "gnn"], "phi1")
-        else:
-            nets = ota_alternate(group, "fold" + owner, "gn" + owner)
-            ota_device(d, cell, band, "n", 10.0, 1.0, x, y, nets, "vbnc")
+    # groups of 6 fingers
+    left = ota_cascode_row(d, cell, band, "n", y, 6, (2.0, 0.45, ["gnp", "gnn"], "phi1"),
+                           "vss", "fold", "gn", "vbnc")
 
     xab = left - OTA_SIDE_GAP - ota_span(2, 0.5)
     xout = xab - OTA_GAP - ota_span(2, 0.5)
@@ -635,22 +632,7 @@ def draw_sinks(d, cell, columns):
     })
 
     # drains A BB AA .. BB A, one common centroid
-    fingers = 24
-    width = ota_span(fingers, 4.0)
-    x = OTA_CENTRE - width / 2
-    nets = []
-    for k in range(fingers + 1):
-        if k % 2:
-            nets.append("vss")
-        else:
-            nets.append("foldp" if k % 4 == 0 else "foldn")
-    ota_device(d, cell, band, "n", 7.5, 4.0, x, y, nets, "vbn")
-
-    dummy = ota_span(1, 4.0)
-    for xd in (x - OTA_GAP - dummy, x + width + OTA_GAP):
-        ota_device(d, cell, band, "n", 7.5, 4.0, xd, y, ["vss", "vss"])
-
-    left = x - OTA_GAP - dummy
+    left = ota_mirror_row(d, cell, band, "n", y, 24, 7.5, 4.0, "vss", ("foldp", "foldn"), "vbn")
     d.box(cell, "tgo", left - 0.27, y - 0.52, ota_mirror(left) + 0.27, y + 8.4)
     ota_tap(d, cell, "p", left - 0.5, ota_mirror(left - 0.5), y - 2.0, rail=True)
 

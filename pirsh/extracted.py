@@ -102,6 +102,74 @@ def merged(groups, order):
     return lines
 
 
+# ----------------------------------------------------------------------------
+# Reading a subcircuit
+# ----------------------------------------------------------------------------
+
+def subcircuit(text, name):
+    """The element lines of one .subckt, continuation lines joined."""
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside, found = True, True
+            continue
+        if inside and words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(line)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return lines
+
+
+def flat_devices(text, name):
+    """Terminals of each transistor of an extracted (flat) subcircuit.
+
+    Returns {instance: (model, drain, gate, source, body)} in lower case, or
+    None when the subcircuit instantiates another subcircuit of the same
+    netlist, as the schematic does.
+    """
+    defined = {line.split()[1].lower() for line in text.splitlines()
+               if line.strip().lower().startswith(".subckt") and len(line.split()) > 1}
+    devices = {}
+    for line in subcircuit(text, name):
+        if line[:1] not in "xX":
+            continue
+        nodes = [word for word in line.split()[1:] if "=" not in word]
+        if nodes and nodes[-1].lower() in defined:
+            return None
+        parsed = transistor(line)
+        if parsed:
+            instance, terminals, model, _ = parsed
+            devices[instance.lower()] = (model.lower(), *(net.lower() for net in terminals))
+    return devices
+
+
+def net_capacitance(text, name, nets):
+    """Sum of the capacitors of a subcircuit with a terminal on any of nets, in F."""
+    nets = {net.lower() for net in nets}
+    total = 0.0
+    for line in subcircuit(text, name):
+        words = line.lower().split()
+        if words[0][0] != "c" or len(words) < 4:
+            continue
+        if not nets & {words[1], words[2]}:
+            continue
+        try:
+            total += number(words[3], line)
+        except ValueError:
+            raise ValueError(f"capacitor value not read: {line!r}") from None
+    return total
+
+
 def main(source, target):
     text, read, written = merge_fingers(Path(source).read_text())
     Path(target).write_text(text)

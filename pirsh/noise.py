@@ -93,76 +93,8 @@ def group_powers(devices, groups, rest="other", known=None):
 
 
 # ----------------------------------------------------------------------------
-# Extracted cells
+# Groups by net, for the extracted core
 # ----------------------------------------------------------------------------
-
-SIZE = re.compile(r"^([0-9.eE+-]+)([fpnum]?)$")
-SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-
-def subcircuit(text, name):
-    """The element lines of one .subckt, continuation lines joined."""
-    lines, inside, found = [], False, False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside, found = True, True
-            continue
-        if inside and words[0].lower() == ".ends":
-            inside = False
-            continue
-        if inside:
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:].strip()
-            else:
-                lines.append(line)
-    if not found:
-        raise ValueError(f"no subcircuit {name} in the netlist")
-    return lines
-
-
-def flat_devices(text, name):
-    """Terminals of each transistor of an extracted (flat) subcircuit.
-
-    Returns {instance: (model, drain, gate, source, body)} in lower case, or
-    None when the subcircuit instantiates another subcircuit of the same
-    netlist, as the schematic does.
-    """
-    defined = {line.split()[1].lower() for line in text.splitlines()
-               if line.strip().lower().startswith(".subckt") and len(line.split()) > 1}
-    devices = {}
-    for line in subcircuit(text, name):
-        words = line.lower().split()
-        if words[0][0] != "x":
-            continue
-        nodes = [word for word in words[1:] if "=" not in word]
-        model = nodes[-1]
-        if model in defined:
-            return None
-        if model.endswith(("_nmos", "_pmos")):
-            devices[words[0]] = (model, *nodes[:4])
-    return devices
-
-
-def net_capacitance(text, name, nets):
-    """Sum of the capacitors of a subcircuit with a terminal on any of nets, in F."""
-    nets = {net.lower() for net in nets}
-    total = 0.0
-    for line in subcircuit(text, name):
-        words = line.lower().split()
-        if words[0][0] != "c" or len(words) < 4:
-            continue
-        if not nets & {words[1], words[2]}:
-            continue
-        match = SIZE.match(words[3])
-        if not match:
-            raise ValueError(f"capacitor value not read: {line!r}")
-        total += float(match.group(1)) * SCALE[match.group(2)]
-    return total
-
 
 def net_groups(devices, rules):
     """Group of each device from the nets on its terminals.

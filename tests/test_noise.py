@@ -61,7 +61,8 @@ def test_missing_file_fails(tmp_path):
 # Extracted core
 # ----------------------------------------------------------------------------
 
-from pirsh.noise import flat_devices, net_capacitance, net_groups  # noqa: E402
+from pirsh.extracted import flat_devices, net_capacitance  # noqa: E402
+from pirsh.noise import net_groups  # noqa: E402
 
 RULES = [("input_pair", "p", ["sump", "sumn"], []),
          ("sinks", "n", ["vbn"], ["fold?"]),
