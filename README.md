@@ -9,10 +9,12 @@ runs from 3.3 V +-10 % over -20 to 85 C.
 The amplifier is a two-stage fully differential OTA: a PMOS-input folded cascode,
 a class-AB common-source output stage with floating class-AB control, and
 cascode compensation split between the NMOS and PMOS cascode sources. Its gain
-stays within 2.3 dB of the mid-rail value down to 0.55 V from either rail, which
-is what lets the macro keep the full 3.6 Vpp. The folding sinks and PMOS loads
-have 4 um channels and the input pair runs near weak inversion, which keeps
-the OTA's share of the held-sample noise near 120 uV. A switched-capacitor CMFB
+stays within 2.3 dB of the mid-rail value down to 0.55 V from either rail (on
+the extracted core, in the CI run of the Results section), which is what lets
+the macro keep the full 3.6 Vpp. The folding sinks and PMOS loads have 4 um
+channels and the input pair runs near weak inversion, which keeps the OTA's
+share of the held-sample noise at 119 uV or less at 85 C (an estimate from
+.noise on the extracted core, same run). A switched-capacitor CMFB
 senses the output CM and controls part of the OTA tail through two paths: a
 fast diode-loaded pair that sets the CM loop bandwidth, and a slow integrator
 that gives the loop its DC gain. A 6-bit binary current DAC, whose unit current
@@ -31,7 +33,8 @@ makes the sample, early and hold phases.
 ## Results
 
 The table below is signoff's specification table (`spec/table.md`) from the
-CI run of commit 956a531 on 2026-12-21 at 06:20, `.ci/run` in a fresh clone.
+CI run of commit 0362d17 on 2026-12-21 at 07:14, `.ci/run` in a fresh clone
+of main with an empty HOME.
 `pirsh_core` is simulated from its extracted netlist (Magic's, with parallel
 fingers merged), and the sampler, the clock generator and the bias from
 their schematics with estimated wire loads. signoff's Status column says
@@ -121,7 +124,8 @@ figure to its limit.
 The worst figures that moved by more than 5 % between the two runs are
 these. The held output CM errors of the transient benches rose from at most
 2.6 mV to at most 3.3 mV (settle at ff_cold), after the clock coupling of
-the first drawn CMFB had taken them to 9.3 mV at tt (design failure 19).
+the first drawn CMFB had taken them to 9.3 mV at tt (design failure 19, a
+THD bench run at tt on that first extracted layout).
 The trim reach fell by 7 to 9 %, to 17.9 mV up and 18.5 mV down at ff_cold
 against 15 mV. The held-sample error of the function row fell from 0.54 to
 0.38 mV. The low-frequency phase of the differential loop gain moved from
@@ -234,17 +238,17 @@ with all eight cores busy, so a bench alone runs somewhat faster.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| trim | 20 samples at tt | 3.1 min | 56.8 min |
-| thd | 4 corners | 9.7 min | 32.5 min |
-| startup | 4 corners, 3 codes each | 7.6 min | 24.6 min |
-| settle | 4 corners | 2.2 min | 7.2 min |
-| function | 4 corners | 1.9 min | 5.7 min |
-| plates | 4 corners | 1.5 min | 4.8 min |
-| trimrange | 4 corners | 1.4 min | 4.7 min |
-| power | tt | 1.5 min | 1.5 min |
-| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 1.3 min | 8.5 min |
+| trim | 20 samples at tt | 3.7 min | 64.3 min |
+| thd | 4 corners | 10.9 min | 37.2 min |
+| startup | 4 corners, 3 codes each | 7.6 min | 25.7 min |
+| settle | 4 corners | 2.5 min | 7.7 min |
+| function | 4 corners | 1.9 min | 6.4 min |
+| trimrange | 4 corners | 1.7 min | 5.7 min |
+| plates | 4 corners | 1.6 min | 5.3 min |
+| power | tt | 1.8 min | 1.8 min |
+| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 1.4 min | 9.6 min |
 
 `make gds` and `make extracted` take about a minute before the benches, and
 `signoff/pirsh_core.toml` (DRC, LVS and the core's own bench) about a
-minute after them. The whole CI run took 22.9 minutes on 8 cores (146
+minute after them. The whole CI run took 24.7 minutes on 8 cores (164
 CPU-minutes of benches), and the Python tests take under two seconds.
