@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all sim check test signoff corners crossings clean startup-slow gds extracted plot
+.PHONY: all sim check test signoff corners crossings clean startup-slow gds extracted plot \
+        spectra yield plots datasheet
 
 all: check
 
@@ -76,6 +77,27 @@ check: test signoff
 # block benches at the corner crossings, outside CI, into doc/crossings.rst
 crossings:
 	env PYTHONPATH=. SIGNOFF=$(SIGNOFF) $(PYTHON) bench/crossings_run.py
+
+# ----------------------------------------------------------------------------
+# Records of the model, outside CI
+# ----------------------------------------------------------------------------
+# Each reads the model parameters and trim records of a finished signoff run
+# (make signoff), and names that run in what it writes. Plots need matplotlib.
+RUN    ?= build/signoff/pirsh
+SOURCE ?= signoff run in $(RUN) of commit $(shell git describe --always --dirty)
+
+spectra:
+	$(PYTHON) -m pirsh.spectra $(RUN) doc/model_spectra.rst "$(SOURCE)"
+
+yield:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m pirsh.trim_yield $(RUN) doc/trim_yield.rst doc/plots/trim_yield.png "$(SOURCE)"
+
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m pirsh.plots $(RUN) doc/plots
+
+datasheet: spectra yield plots
 
 clean:
 	rm -rf build

@@ -33,6 +33,13 @@ let cf = @c.xsamp.xcfp.c1[capacitance]
 let cgg = @n.xmcp.nsg13_hv_pmos[cgg]
 let cw = @c.xsamp.xcwsp.c1[capacitance]
 noise v(outp,outn) vbrp dec 20 1k 10g 1
+* The output density of every noise source is written as an ASCII raw file
+* for the datasheet plots. wrdata cannot be used because some compiled-model
+* sources have spaces in their names.
+setplot noise1
+set filetype=ascii
+set rawfileprec=6
+write noise_density.raw
 setplot noise2
 print all > noise_sources.txt
 let ota_uv = onoise_total * 1e6

@@ -5,9 +5,8 @@
 import os
 from pathlib import Path
 
-from pirsh.records import held_record, lead_in
+from pirsh.records import held_record, hold_windows, lead_in
 from pirsh.settling import worst_settling
-from pirsh.waveform import crossings, sample_at
 
 
 def main():
@@ -17,15 +16,10 @@ def main():
     first = lead_in(data)
     t = data["time"]
     output = data["v(outp)"] - data["v(outn)"]
-    starts = crossings(t, data["v(xdut.phi2)"], vdd / 2, "rise")
-
-    # pair each measured hold end with the phi2 rise that began it
-    windows = []
-    for end in edges[first:]:
-        begun = starts[(starts < end) & (starts > end - 500e-9)]
-        if len(begun) != 1:
-            raise SystemExit(f"no single phi2 rise before the edge at {end * 1e6:.3f} us")
-        windows.append((begun[0], end))
+    try:
+        windows = hold_windows(data, edges[first:], vdd)
+    except ValueError as error:
+        raise SystemExit(str(error)) from None
     if len(windows) < 2:
         raise SystemExit(f"only {len(windows)} measured hold phases")
 

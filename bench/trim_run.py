@@ -3,16 +3,14 @@
 # ============================================================================
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
+from pirsh import session
 from pirsh.records import held_record, lead_in
 from pirsh.trim import TrimError, code_bits, trim
 
-ROOT = Path(__file__).resolve().parents[1]
 HOLDS_PER_CODE = 1
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
 DECK = """pirsh trim session {name}
 .include {header}
@@ -48,17 +46,6 @@ wrdata {name}.dat v(clk) v(outp) v(outn) v(vcm) v(lead)
 """
 
 
-def kit_models(pdk_root):
-    """The kit's compiled device models that the trim sessions load."""
-    if not pdk_root:
-        raise TrimError("PDK_ROOT is not set, so the kit's compiled models cannot be found")
-    folder = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    missing = [name for name in OSDI if not (folder / name).is_file()]
-    if missing:
-        raise TrimError(f"{folder} lacks {', '.join(missing)}")
-    return [folder / name for name in OSDI]
-
-
 class SimulatedTester:
     """The tester's view of one part: offsets read from held samples."""
 
@@ -70,9 +57,10 @@ class SimulatedTester:
         self.sessions = 0
         self.code = None
         self.first_common = None
-        lines = [f"osdi {path}" for path in kit_models(os.environ.get("PDK_ROOT"))]
-        lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+        try:
+            session.prepare(self.folder)
+        except session.SessionError as error:
+            raise TrimError(str(error)) from None
 
     def trim_sources(self, codes):
         """PWL sources that apply each code for HOLDS_PER_CODE periods after the lead-in."""
@@ -97,13 +85,10 @@ class SimulatedTester:
         deck = DECK.format(name=name, header=self.header, netlist=self.netlist,
                            temperature=f".temp {temperature}" if temperature is not None else "",
                            trim=self.trim_sources(codes), stop=stop)
-        path = self.folder / f"{name}.sp"
-        path.write_text(deck)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "rror" in result.stdout:
-            raise TrimError(f"session {name} failed in ngspice, see {name}.log")
+        try:
+            session.run(self.folder, name, deck)
+        except session.SessionError as error:
+            raise TrimError(str(error)) from None
 
         data, _, held, held_common = held_record(self.folder / f"{name}.dat", self.vdd)
         first = lead_in(data)

@@ -81,3 +81,12 @@ def margin(frequency, gain):
                   phase_margin_deg=float(180 + crossover_phase),
                   low_phase_deg=float(phase[0]),
                   low_gain_db=float(magnitude_db[0]))
+
+
+def injected(data, prefix):
+    """Loop gain from the vectors that the stb control writes for one loop.
+
+    data holds PREFIX_vo, PREFIX_vl and PREFIX_io, each as _re and _im.
+    """
+    part = lambda name: data[f"{prefix}_{name}_re"] + 1j * data[f"{prefix}_{name}_im"]
+    return loop_gain(part("vo"), part("vl"), part("io"))

@@ -11,7 +11,11 @@ LINE = re.compile(r"^(\S.*?) = (\S+)$")
 
 
 def read_print(path):
-    """Name and value of every line of an ngspice `print all` file."""
+    """Name and value of every line of an ngspice `print all` file.
+
+    The values are rms noise. A name printed twice (the PSP model gives a
+    device two flicker sources of one name) is added in power.
+    """
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -29,7 +33,8 @@ def read_print(path):
             raise ValueError(f"{path}: line {number} has no number: {line!r}") from None
         if value != value or value in (float("inf"), float("-inf")):
             raise ValueError(f"{path}: line {number} is not finite: {line!r}")
-        values[match.group(1)] = value
+        name = match.group(1)
+        values[name] = (values.get(name, 0.0) ** 2 + value ** 2) ** 0.5
     if not values:
         raise ValueError(f"{path}: file is empty")
     return values
@@ -39,9 +44,8 @@ def device_powers(values, tolerance=0.01):
     """Integrated output noise power of each device, in V^2.
 
     ngspice names each noise source onoise_total_DEVICE_SOURCE and also
-    prints a total for the device (onoise_total_DEVICE), which for compiled
-    models is not the sum of its sources. Device totals are dropped and the
-    sources of each device are summed in power. The sum over all devices
+    prints a total for the device (onoise_total_DEVICE). Device totals are
+    dropped and the sources of each device are summed in power. The sum over all devices
     must equal onoise_total within tolerance.
     """
     if TOTAL not in values:

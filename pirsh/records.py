@@ -242,3 +242,22 @@ def plate_figures(data, vdd, full_scale):
     if 1 not in figures or -1 not in figures:
         raise ValueError("the record needs a full-scale sample of each sign")
     return figures
+
+
+def hold_windows(data, edges, vdd, period=500e-9):
+    """Each hold phase as (phi2 rise, clk rise), one for each edge given.
+
+    The hold starts where phi2 crosses vdd/2 at the switches and ends at the
+    rising clk edge that reads the held sample. An edge with no phi2 rise
+    within the period before it, or with two, raises.
+    """
+    if "v(xdut.phi2)" not in data:
+        raise ValueError("vector v(xdut.phi2) missing from the record")
+    starts = crossings(data["time"], data["v(xdut.phi2)"], vdd / 2, "rise")
+    windows = []
+    for end in edges:
+        begun = starts[(starts < end) & (starts > end - period)]
+        if len(begun) != 1:
+            raise ValueError(f"no single phi2 rise before the edge at {end * 1e6:.3f} us")
+        windows.append((float(begun[0]), float(end)))
+    return windows

@@ -56,3 +56,34 @@ def thd_dbc(samples, tone_bin, harmonics=9):
     if p_harmonics == 0:
         return float("-inf")
     return float(10 * np.log10(p_harmonics / p_fundamental))
+
+
+def sndr_db(samples, tone_bin):
+    """SNDR in dB of a coherently sampled record, with no window.
+
+    The power of every bin from 1 to N/2 other than the tone, harmonics and
+    noise alike, against the tone's power. DC is left out.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or len(samples) < 8:
+        raise ValueError(f"record must be 1-D with at least 8 points, got shape {samples.shape}")
+    if not np.all(np.isfinite(samples)):
+        raise ValueError("record contains a non-finite value")
+    points = len(samples)
+    tone_bin = operator.index(tone_bin)
+    if not 1 <= tone_bin < points / 2:
+        raise ValueError(f"tone bin {tone_bin} outside 1..{(points - 1) // 2} for {points} points")
+    spectrum = np.fft.rfft(samples - samples.mean())
+    power = np.abs(spectrum) ** 2
+    power[1:(points + 1) // 2] *= 2
+    rest = power[1:].sum() - power[tone_bin]
+    if power[tone_bin] == 0:
+        raise ValueError(f"no power at the tone bin {tone_bin}")
+    if rest == 0:
+        return float("inf")
+    return float(10 * np.log10(power[tone_bin] / rest))
+
+
+def enob(sndr):
+    """Effective number of bits of an SNDR in dB."""
+    return (sndr - 1.76) / 6.02

@@ -19,6 +19,17 @@ def test_sources_summed_by_device():
     assert sum(devices.values()) == pytest.approx(21e-10)
 
 
+def test_twice_printed_source_adds_in_power(tmp_path):
+    path = tmp_path / "print.txt"
+    path.write_text("onoise_total = 5e-5\nonoise_total_m1_flicker = 3e-5\n"
+                    "onoise_total_m1_flicker = 4e-5\n")
+    values = read_print(path)
+    assert values["onoise_total_m1_flicker"] == pytest.approx(5e-5)
+    path.write_text("onoise_total = 5e-5\nonoise_total_m1_flicker = 4e-5\n"
+                    "onoise_total_m1_flicker = 3e-5\n")
+    assert read_print(path)["onoise_total_m1_flicker"] == pytest.approx(5e-5)
+
+
 def test_groups_take_first_match():
     devices = {"n.xota.xminp.m": 4.0, "n.xota.xmskp.m": 1.0, "r.xclp.r1": 2.0}
     groups = [("input pair", ["n.xota.xmin?.*"]), ("sinks", ["n.xota.xmsk?.*"]),

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from pirsh.spectrum import fold_bin, thd_dbc
+from pirsh.spectrum import enob, fold_bin, sndr_db, thd_dbc
 
 POINTS    = 64
 TONE_BIN  = 31
@@ -133,3 +133,34 @@ def test_harmonic_on_dc_raises():
 def test_harmonic_on_fundamental_raises():
     with pytest.raises(ValueError, match="harmonic 7 folds onto the fundamental"):
         thd_dbc(tone_with(8, 2, -60), 8, harmonics=7)
+
+
+# ----------------------------------------------------------------------------
+# SNDR and ENOB
+# ----------------------------------------------------------------------------
+
+def test_sndr_of_tone_and_white_noise():
+    # A sine of peak 1 over noise of rms 1e-3 has SNDR 10 log10(0.5 / 1e-6) = 56.99 dB
+    n = np.arange(4096)
+    rng = np.random.default_rng(3)
+    record = np.sin(2 * np.pi * 1983 * n / 4096 + 0.2) + rng.normal(0, 1e-3, 4096)
+    assert sndr_db(record, 1983) == pytest.approx(56.99, abs=0.2)
+    # half the noise gives 6 dB more, not 3 or 12
+    record = np.sin(2 * np.pi * 1983 * n / 4096 + 0.2) + rng.normal(0, 0.5e-3, 4096)
+    assert sndr_db(record, 1983) == pytest.approx(63.01, abs=0.2)
+
+
+def test_sndr_counts_harmonics_and_enob_of_a_12_bit_quantiser():
+    n = np.arange(4096)
+    tone = np.sin(2 * np.pi * 1983 * n / 4096)
+    record = tone + 1e-3 * np.sin(3 * 2 * np.pi * 1983 * n / 4096)
+    assert sndr_db(record, 1983) == pytest.approx(60.0, abs=0.01)
+    quantised = np.round(tone * 2047.5 - 0.5) + 0.5
+    assert enob(sndr_db(quantised, 1983)) == pytest.approx(12.0, abs=0.05)
+
+
+def test_sndr_garbled_record_raises():
+    with pytest.raises(ValueError):
+        sndr_db([0.0, 1.0, float("nan")] * 4, 1)
+    with pytest.raises(ValueError):
+        sndr_db(np.zeros(64), 40)

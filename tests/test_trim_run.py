@@ -1,34 +1,12 @@
 # ============================================================================
-# test_trim_run.py   kit models and code sources of the trim bench
+# test_trim_run.py   code sources of the trim bench
 # ============================================================================
 
 import importlib.util
 
-import pytest
-
-from pirsh.trim import TrimError
-
 spec = importlib.util.spec_from_file_location("trim_run", "bench/trim_run.py")
 trim_run = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(trim_run)
-
-
-def test_kit_models_need_pdk_root():
-    with pytest.raises(TrimError, match="PDK_ROOT"):
-        trim_run.kit_models(None)
-    with pytest.raises(TrimError, match="PDK_ROOT"):
-        trim_run.kit_models("")
-
-
-def test_kit_models_need_every_file(tmp_path):
-    folder = tmp_path / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    folder.mkdir(parents=True)
-    for name in trim_run.OSDI[:-1]:
-        (folder / name).write_text("")
-    with pytest.raises(TrimError, match=trim_run.OSDI[-1]):
-        trim_run.kit_models(str(tmp_path))
-    (folder / trim_run.OSDI[-1]).write_text("")
-    assert [path.name for path in trim_run.kit_models(str(tmp_path))] == trim_run.OSDI
 
 
 def test_code_sources_follow_the_lead_in():
