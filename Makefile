@@ -98,6 +98,7 @@ plots:
 	$(PYTHON) -m pirsh.plots $(RUN) doc/plots
 
 datasheet: spectra yield plots
+	$(PYTHON) -m pirsh.datasheet $(RUN) doc "$(SOURCE)"
 
 clean:
 	rm -rf build

@@ -13,7 +13,7 @@ pirsh OTA DC gain against held output level, block run of the model
 .control
 set num_threads=1
 option numdgt=10
-foreach level -1.8 -1.35 -0.9 -0.45 0 0.45 0.9 1.35 1.8
+foreach level -1.8 -1.2 -0.6 0 0.6 1.2 1.8
   alterparam vdiff = $level
   reset
   op

@@ -79,7 +79,7 @@ def track_table(text):
 
 def gain_table(text):
     """Held output levels (V) and OTA gain (dB) of the model_gain run."""
-    rows = table_lines(text, "gain", 3, 9)
+    rows = table_lines(text, "gain", 3, 7)
     return rows[:, 1], rows[:, 2]
 
 

@@ -56,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 save v(clk) v(xdut.phi2) v(outp) v(outn) v(vcm) v(lead)
-tran 0.1n $&stop 0 1n
+tran 0.1n $&stop 0 2n
 wrdata model_step.dat v(clk) v(xdut.phi2) v(outp) v(outn) v(vcm) v(lead)
 .endc
 .end

@@ -240,3 +240,13 @@ wells), so neither of those stayed. The trim decks now take the transient
 operating point in 10 ns steps over 10 us, which is used only where the
 other methods fail. The decks of all four sessions of the 20 samples from
 the last failed run, rerun that way with a 20 ns transient, all converge.
+
+23. Figure taken for an error line
+==================================
+
+The first run of the model bench at tt stopped after its loop-gain run,
+which had converged. The command benches took any output line holding
+"rror" as an ngspice error, and the stb deck prints stb_cm_error_mv. The
+runs of the command benches now look for ngspice's own error lines (a line
+that starts with "error", "error:" anywhere, or an aborted simulation), with
+a test that tells those from figure names.

@@ -205,6 +205,13 @@ Two commands cover the daily work:
 `make bench BENCH=thd CORNER=ss_cold` runs one bench at one corner, and
 `make gds`, `make extracted` and `make plot` draw the core, extract it and
 redraw its picture.
+After a whole sign-off run, `make datasheet` makes the records that use the
+model and the tables and plots of the datasheet from it: `make spectra`
+(4096-point spectra at every corner, into doc/model_spectra.rst), `make
+yield` (the 1000-part trim-yield study, into doc/trim_yield.rst) and `make
+plots` (the typical curves in doc/plots). They read the run in
+build/signoff/pirsh, or the one that `RUN=` names, and name the run in what
+they write (`SOURCE=`). matplotlib is installed from PyPI for the plots.
 `make crossings` runs the block benches outside CI at the corner crossings
 (fast and hot at 2.97 V, and each slow or fast corner with the other
 corner's passives), and the THD bench at ss_cold with vcm 10 mV above
@@ -226,10 +233,10 @@ pytest from PyPI, make from Debian) and runs `make check`.
 | circuit/ | one subcircuit a file, with the top level pirsh.sp |
 | bench/ | ngspice decks, their include files, and the scripts a bench runs after its deck |
 | layout/ | the KLayout script of the drawn core and the script of its picture |
-| pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure, the merging of the extracted netlist |
+| pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure, the merging of the extracted netlist, the behavioural model and the records and plots made from it |
 | tests/ | tests of the Python, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the open list |
-| doc/ | the design review table, the notes on design failures, the corner-crossing results and the picture of the drawn core |
+| doc/ | the datasheet with its generated tables and plots, the design review table, the notes on design failures, the corner-crossing results and the picture of the drawn core |
 
 ## Cost of the benches
 
