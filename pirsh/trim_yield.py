@@ -262,12 +262,7 @@ def render(result, samples, parameters, source, image=None):
         "result is its noise-free bit-additive offset at the code written. A part "
         "the trim cannot serve counts as a miss.",
     ]
-    lines = [
-        "=================================",
-        "pirsh trim yield of model parts",
-        "=================================",
-        "",
-    ]
+    lines = []
     for paragraph in paragraphs:
         lines += textwrap.wrap(paragraph, 76, break_on_hyphens=False) + [""]
 

@@ -33,8 +33,10 @@ makes the sample, early and hold phases.
 ## Results
 
 The table below is signoff's specification table (`spec/table.md`) from the
-CI run of commit 0362d17 on 2026-12-21 at 07:14, `.ci/run` in a fresh clone
-of main with an empty HOME.
+CI run of commit 9e5ce7a on 2026-12-21 at 09:26, `.ci/run` in a fresh clone
+of the branch with an empty HOME. Its circuit and benches are those of main;
+the later commits change only documents, plots and Python that no bench
+runs.
 `pirsh_core` is simulated from its extracted netlist (Magic's, with parallel
 fingers merged), and the sampler, the clock generator and the bias from
 their schematics with estimated wire loads. signoff's Status column says
@@ -43,12 +45,13 @@ the last column, added here, names the netlist that decides each row. The
 clock-generator and TG rows come from benches of those blocks alone, so
 their figures are schematic figures. The noise rows are estimates from
 .noise in the static hold phase plus the sampled kT/C of the capacitor
-values, because ngspice has no periodic noise analysis. No figure comes from
-the model, which is not built yet. The rows below the stretch rows are the
-project's own rows for the cases of the design review. The run ended with
-SIGNOFF OPEN for the macro: every row that the transistors decide is met at
-every corner and mismatch sample, and only the model row, not measured yet,
-stands in `signoff/pending` with the parts not built yet.
+values, because ngspice has no periodic noise analysis. The two model rows
+come from the model bench: the model's THD at every corner, from the
+parameters of that corner's block runs, and at tt its distance from the
+transistors' THD on the same record. The rows below the stretch rows are
+the project's own rows for the cases of the design review and the model.
+The run ended with SIGNOFF PASS for the macro and for the core: every row
+is met at every corner and mismatch sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -64,7 +67,7 @@ stands in `signoff/pending` with the parts not built yet.
 | worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.3426 | mV | tt | 0.3426 | 0.3426 | met on the schematic | extracted core |
 | worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.3795 | mV | ff_cold | 0.3424 | 0.3795 | met on the schematic | extracted core |
 | time from the supply ramp reaching 90 % until every held output common mode stays within 5 mV of vcm | at most 10 | 5.1 | us | ss_hot | 3.6 | 5.1 | met on the schematic | extracted core |
-| magnitude of model THD minus transistor THD on the same 64-point record | at most 3 |  | dB |  |  |  | not measured | model, not built |
+| magnitude of model THD minus transistor THD on the same 64-point record | at most 3 | 0.4 | dB | tt | 0.4 | 0.4 | met on the schematic | model against extracted core |
 | THD at the typical corner | at most -80 | -92.07 | dBc | tt | -92.07 | -92.07 | met on the schematic (stretch) | extracted core |
 | change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 0.3038 | mV | tt sample 15 | 0.0019 | 0.3038 | met on the schematic (stretch) | extracted core |
 | output CM error at the first measured sample after the lead-in | at most 5 | 3.13 | mV | ff_cold | 1.613 | 3.13 | met on the schematic | extracted core |
@@ -80,6 +83,7 @@ stands in `signoff/pending` with the parts not built yet.
 | OTA DC gain loss from mid-rail to 0.55 V from either rail | at most 3 | 2.287 | dB | ss_hot | 1.374 | 2.287 | met on the schematic | extracted core |
 | OTA DC gain loss from mid-rail to 0.50 V from either rail | at most 6 | 2.951 | dB | ss_hot | 1.737 | 2.951 | met on the schematic | extracted core |
 | OTA differential DC gain at mid-rail | at least 80 | 107.62 | dB | ss_hot | 107.62 | 110.93 | met on the schematic | extracted core |
+| THD of the model's 64-point record of the thd bench's tone, noise off, from the block runs of the same corner | at most -72 | -84.89 | dBc | ss_cold | -97.9 | -84.89 | met on the schematic | model |
 | input TG Ron change over 0.59 V to 2.39 V | at most 8 | 3.2043 | ohm | ss_cold | 3.2043 | 3.2043 | met on the schematic | schematic |
 | phi1e falls this long before phi1 | at least 2, at most 4 | 2.2039 | ns | ff_cold | 2.2039 | 3.6043 | met on the schematic | schematic |
 | non-overlap from phi1 falling to phi2 rising | at least 3, at most 8 | 3.5478 | ns | ff_cold | 3.5478 | 6.6748 | met on the schematic | schematic |
@@ -177,11 +181,35 @@ the OTA noise at tt and 85 C read 112.3 uV on it against 106.5 uV on the
 finger-level netlist (noise bench at tt, both extracted from the first
 drawn layout).
 
-Two faults are planted by signoff in a copy of the project. In
+Three faults are planted by signoff in a copy of the project. In
 cm_integrator_swapped the slow CM integrator's inputs are swapped in the
 schematic and in the layout alike, and the static CM error row catches it.
-In trim_fold_crossed the trim DAC's fold outputs land on each other's
-tracks, and LVS catches it.
+In tg_pmos_narrow the input TG's PMOS is drawn at a tenth of its width, a
+dropped zero, which the TG's Ron flatness row catches at ss_cold; it also
+takes the model's THD at ss_cold from -84.9 to -63.3 dBc (model bench on a
+scratch copy with the fault's patch, outside CI, see the datasheet's
+section 8.3). In trim_fold_crossed the trim DAC's fold outputs land on each
+other's tracks, and LVS catches it.
+
+## Model
+
+`pirsh/model.py` models the macro one held sample at a time for system
+simulation of the SAR: the input tracked through the delay of the input
+path against level, the sampled kT/C, the hold-phase charge balance with
+the OTA's gain against output level, slewing and two-pole settling, the
+trimmed offset from the DAC's bit weights, and the OTA's hold noise. The
+model bench (`bench/model_run.py`) fits its parameters at every corner from
+block runs of that corner and, at tt, runs the thd bench's deck on the
+transistors beside them for the row model_thd. In the CI run of the Results section the model's
+THD at tt, -92.47 dBc, is 0.40 dB from the transistors' -92.07 dBc, against
+the row's 3 dB. Its THD term is the delay of the whole input path against
+level. THD runs with the tone at bin 3 and with the input TG twice as wide
+showed that this delay sets the THD at tt and ss_cold, and that it comes
+mostly from the junctions on the input node, charged through the 100 ohm
+source, rather than from the TG's Ron.
+The datasheet, doc/datasheet.rst, gives the equations, the parameters at
+each corner, the runs that showed which mechanism sets the THD, the
+4096-point spectra and the trim-yield study.
 
 ## Power-up
 
@@ -245,17 +273,21 @@ with all eight cores busy, so a bench alone runs somewhat faster.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| trim | 20 samples at tt | 3.7 min | 64.3 min |
-| thd | 4 corners | 10.9 min | 37.2 min |
-| startup | 4 corners, 3 codes each | 7.6 min | 25.7 min |
-| settle | 4 corners | 2.5 min | 7.7 min |
-| function | 4 corners | 1.9 min | 6.4 min |
-| trimrange | 4 corners | 1.7 min | 5.7 min |
-| plates | 4 corners | 1.6 min | 5.3 min |
+| trim | 20 samples at tt | 3.2 min | 48.3 min |
+| startup | 4 corners, 3 codes each | 9.8 min | 32.3 min |
+| thd | 4 corners | 9.2 min | 31.3 min |
+| model | 4 corners | 9.3 min (tt) | 24.9 min |
+| settle | 4 corners | 2.4 min | 8.0 min |
+| function | 4 corners | 1.9 min | 6.6 min |
+| plates | 4 corners | 1.8 min | 6.0 min |
+| trimrange | 4 corners | 1.4 min | 4.8 min |
 | power | tt | 1.8 min | 1.8 min |
-| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 1.4 min | 9.6 min |
+| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 1.6 min | 10.4 min |
 
-`make gds` and `make extracted` take about a minute before the benches, and
-`signoff/pirsh_core.toml` (DRC, LVS and the core's own bench) about a
-minute after them. The whole CI run took 24.7 minutes on 8 cores (164
-CPU-minutes of benches), and the Python tests take under two seconds.
+The model bench's block runs take 4 to 5 minutes at each corner. At tt it
+also runs the thd bench's deck on a second core beside them, which sets its
+9.3 minutes. `make gds` and `make extracted` take about a minute before the
+benches, and `signoff/pirsh_core.toml` (DRC, LVS and the core's own bench)
+about a minute after them. The whole CI run took 24.6 minutes on 8 cores
+(174 CPU-minutes of benches, the second core of the model bench at tt not
+counted), and the Python tests take about five seconds.
