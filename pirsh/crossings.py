@@ -43,6 +43,16 @@ def read_config(path, root="."):
     return config
 
 
+def limit_text(low, high):
+    """A row's bounds in words, as signoff's table gives them."""
+    bounds = []
+    if low is not None:
+        bounds.append(f"at least {low:g}")
+    if high is not None:
+        bounds.append(f"at most {high:g}")
+    return ", ".join(bounds)
+
+
 @dataclass(frozen=True)
 class Row:
     name: str
@@ -55,12 +65,7 @@ class Row:
 
     @property
     def limit(self):
-        bounds = []
-        if self.low is not None:
-            bounds.append(f"at least {self.low:g}")
-        if self.high is not None:
-            bounds.append(f"at most {self.high:g}")
-        return ", ".join(bounds)
+        return limit_text(self.low, self.high)
 
 
 def bench_rows(config, bench):

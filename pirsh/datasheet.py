@@ -15,6 +15,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from pirsh.crossings import limit_text
 from pirsh.ramp_table import read_figures
 
 CONFIGS = ["signoff/pirsh.limits.toml", "signoff/pirsh.toml"]
@@ -104,15 +105,6 @@ def worst(row, found):
     return min(found, key=lambda item: margin(row, item[1]))
 
 
-def limit_text(row):
-    parts = []
-    if row.low is not None:
-        parts.append(f"at least {row.low:g}")
-    if row.high is not None:
-        parts.append(f"at most {row.high:g}")
-    return ", ".join(parts)
-
-
 # ----------------------------------------------------------------------------
 # tables
 # ----------------------------------------------------------------------------
@@ -136,10 +128,10 @@ def spec_table(rows, values):
         pick = worst(row, values.get(row.name, []))
         name = f"{row.name} (stretch)" if row.stretch else row.name
         if pick is None:
-            lines.append([name, limit_text(row), "not measured", "", "", row.unit, source])
+            lines.append([name, limit_text(row.low, row.high), "not measured", "", "", row.unit, source])
             continue
         where, value = pick
-        lines.append([name, limit_text(row), f"{value:g}", where, f"{margin(row, value):.3g}",
+        lines.append([name, limit_text(row.low, row.high), f"{value:g}", where, f"{margin(row, value):.3g}",
                       row.unit, source])
     return list_table(["Row", "Limit", "Worst", "Where", "Margin", "Unit", "Source"], lines,
                       [22, 18, 10, 14, 9, 7, 10])

@@ -13,15 +13,8 @@ def fold_bin(bin_index, points):
     return points - folded if folded > points // 2 else folded
 
 
-def thd_dbc(samples, tone_bin, harmonics=9):
-    """THD in dBc of a coherently sampled record, with no window.
-
-    Harmonics 2 to harmonics are folded into the first Nyquist zone and their
-    powers summed. Where two harmonics fold onto the same bin, that bin is
-    counted once, because its power cannot be split between them. A harmonic
-    on bin N/2 is counted at its sampled power, which depends on its phase.
-    A harmonic that folds onto DC or onto the fundamental raises ValueError.
-    """
+def checked(samples, tone_bin):
+    """A record as a float array and its tone bin, or ValueError."""
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or len(samples) < 8:
         raise ValueError(f"record must be 1-D with at least 8 points, got shape {samples.shape}")
@@ -31,6 +24,20 @@ def thd_dbc(samples, tone_bin, harmonics=9):
     tone_bin = operator.index(tone_bin)
     if not 1 <= tone_bin < points / 2:
         raise ValueError(f"tone bin {tone_bin} outside 1..{(points - 1) // 2} for {points} points")
+    return samples, tone_bin
+
+
+def thd_dbc(samples, tone_bin, harmonics=9):
+    """THD in dBc of a coherently sampled record, with no window.
+
+    Harmonics 2 to harmonics are folded into the first Nyquist zone and their
+    powers summed. Where two harmonics fold onto the same bin, that bin is
+    counted once, because its power cannot be split between them. A harmonic
+    on bin N/2 is counted at its sampled power, which depends on its phase.
+    A harmonic that folds onto DC or onto the fundamental raises ValueError.
+    """
+    samples, tone_bin = checked(samples, tone_bin)
+    points = len(samples)
     if operator.index(harmonics) < 2:
         raise ValueError(f"harmonics must be at least 2, got {harmonics}")
 
@@ -64,15 +71,8 @@ def sndr_db(samples, tone_bin):
     The power of every bin from 1 to N/2 other than the tone, harmonics and
     noise alike, against the tone's power. DC is left out.
     """
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or len(samples) < 8:
-        raise ValueError(f"record must be 1-D with at least 8 points, got shape {samples.shape}")
-    if not np.all(np.isfinite(samples)):
-        raise ValueError("record contains a non-finite value")
+    samples, tone_bin = checked(samples, tone_bin)
     points = len(samples)
-    tone_bin = operator.index(tone_bin)
-    if not 1 <= tone_bin < points / 2:
-        raise ValueError(f"tone bin {tone_bin} outside 1..{(points - 1) // 2} for {points} points")
     spectrum = np.fft.rfft(samples - samples.mean())
     power = np.abs(spectrum) ** 2
     power[1:(points + 1) // 2] *= 2
