@@ -34,9 +34,10 @@ makes the sample, early and hold phases.
 
 The table below is signoff's specification table (`spec/table.md`) from the
 CI run of commit 9e5ce7a on 2026-12-21 at 09:26, `.ci/run` in a fresh clone
-of the branch with an empty HOME. Its circuit and benches are those of main;
-the later commits change only documents, plots and Python that no bench
-runs.
+of the branch with an empty HOME. Its circuit and benches are those of main.
+The later commits change documents, plots and Python that no bench runs,
+and how the THD and SNDR functions check their record, which the thd bench
+uses; that change moves no figure of the Python tests.
 `pirsh_core` is simulated from its extracted netlist (Magic's, with parallel
 fingers merged), and the sampler, the clock generator and the bias from
 their schematics with estimated wire loads. signoff's Status column says
