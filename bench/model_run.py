@@ -114,7 +114,6 @@ def step_figures(path, vdd):
         "settle": worst_settling(t, output, windows, TOLERANCE),
         "offset_zero": float(readings[0]),
         "weights": tuple(float(r - readings[0]) for r in readings[1:]),
-        "held": [float(h) for h in held[first:first + STEP_HOLDS]],
     }
 
 

@@ -4,65 +4,13 @@
 
 import math
 import os
-import re
 from pathlib import Path
 
-from pirsh.extracted import flat_devices, net_capacitance
-from pirsh.noise import device_powers, group_powers, net_groups, read_print
+from pirsh.extracted import net_capacitance
+from pirsh.noise import GROUPS, core_groups, device_powers, group_powers, read_print
 from pirsh.ramp_table import read_figures
 
 BOLTZMANN = 1.380649e-23
-
-GROUPS = [
-    ("input_pair",      ["*.xota.xmin[pn].*"]),
-    ("folding_sinks",   ["*.xota.xmsk[pn].*"]),
-    ("nmos_cascodes",   ["*.xota.xmnc[pn].*"]),
-    ("pmos_loads",      ["*.xota.xmpl[pn].*"]),
-    ("pmos_cascodes",   ["*.xota.xmpc[pn].*"]),
-    ("class_ab",        ["*.xota.xmab*"]),
-    ("output_stage",    ["*.xota.xmo[pn]*"]),
-    ("tail",            ["*.xota.xmtail.*"]),
-    ("cmfb",            ["*.xcmfb.*"]),
-    ("trim_dac",        ["*.xtrim.*"]),
-    ("sampler",         ["*.xsamp.*"]),
-    ("bias",            ["*.xbias.*", "*.xcbias.*"]),
-]
-
-# The same groups in the extracted core, whose devices are renumbered, told
-# apart by the nets on their gates and channels.
-CORE_BIAS = ["ib1", "ib2", "ib3", "vbl", "vbpc", "vbnc", "vbn", "vabn"]
-NET_RULES = [
-    ("input_pair",      "p", ["sump", "sumn"], []),
-    ("tail",            "p", ["ib1"],          ["tail"]),
-    ("folding_sinks",   "n", ["vbn"],          ["foldp", "foldn"]),
-    ("nmos_cascodes",   "n", ["vbnc"],         ["foldp", "foldn"]),
-    ("pmos_loads",      "p", ["vbl"],          ["xota_pc[pn]"]),
-    ("pmos_cascodes",   "p", ["vbpc"],         ["xota_pc[pn]"]),
-    ("output_stage",    "*", ["xota_g[pn][pn]"], ["outp", "outn"]),
-    ("class_ab",        "*", ["ib2", "vabn"],  ["xota_g[pn][pn]"]),
-    ("cmfb",            "*", ["xcmfb_*"],      []),
-    ("cmfb",            "*", [],               ["xcmfb_*"]),
-    ("trim_dac",        "*", ["xtrim_*"],      []),
-    ("trim_dac",        "*", [],               ["xtrim_*"]),
-    ("bias",            "*", CORE_BIAS + ["xbias_*"], []),
-    ("bias",            "*", [],               ["xbias_*"]),
-]
-CORE = re.compile(r"(?:^|\.)xcore\.(x[^.]+)\.")
-
-
-def core_groups(devices, cells):
-    """Group of each device of the core when the core is extracted."""
-    flat = flat_devices(cells, "pirsh_core")
-    if flat is None:
-        return {}
-    groups = net_groups(flat, NET_RULES)
-    known = {}
-    for device in devices:
-        match = CORE.search(device)
-        if match and match.group(1) in groups:
-            known[device] = groups[match.group(1)]
-    return known
-
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from pirsh import session
-from pirsh.records import held_record, lead_in
+from pirsh.records import code_readings
 from pirsh.trim import TrimError, code_bits, trim
 
 HOLDS_PER_CODE = 1
@@ -90,14 +90,10 @@ class SimulatedTester:
         except session.SessionError as error:
             raise TrimError(str(error)) from None
 
-        data, _, held, held_common = held_record(self.folder / f"{name}.dat", self.vdd)
-        first = lead_in(data)
+        readings, common = code_readings(self.folder / f"{name}.dat", self.vdd,
+                                         len(codes), HOLDS_PER_CODE)
         if self.first_common is None:
-            self.first_common = float(held_common[first])
-        readings = []
-        for index in range(len(codes)):
-            sample = first + HOLDS_PER_CODE * index + HOLDS_PER_CODE - 1
-            readings.append(float(held[sample]) if sample < len(held) else None)
+            self.first_common = common
         return readings
 
     def measure(self, codes):

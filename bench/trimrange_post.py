@@ -5,23 +5,18 @@
 import os
 from pathlib import Path
 
-from pirsh.records import held_record, lead_in
-
-
-# held sample read for each code after the lead-in, the second hold of each
-# segment
-READ = {32: 1, 63: 3, 0: 5}
+from pirsh.records import code_readings
+from pirsh.trim import REACH_CODES, REACH_HOLDS
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    data, _, held, held_common = held_record(
-        Path(os.environ["SIGNOFF_DIR"]) / "trimrange.dat", vdd)
-    first = lead_in(data)
-    if len(held) <= first + max(READ.values()):
-        raise SystemExit(f"only {len(held)} held samples")
+    readings, common = code_readings(Path(os.environ["SIGNOFF_DIR"]) / "trimrange.dat", vdd,
+                                     len(REACH_CODES), REACH_HOLDS)
+    if None in readings:
+        raise SystemExit("the record ends before the last code of the trim-range run")
 
-    offset = {code: held[first + index] for code, index in READ.items()}
+    offset = dict(zip(REACH_CODES, readings))
     up = offset[63] - offset[32]
     down = offset[0] - offset[32]
     if up * down >= 0:
@@ -30,7 +25,7 @@ def main():
     print(f"reach_down_mv = {abs(down) * 1e3:.3f}")
     print(f"offset_mid_mv = {offset[32] * 1e3:.3f}")
     print(f"step_mv = {abs(up - down) / 63 * 1e3:.4f}")
-    print(f"cm_error_mv = {abs(held_common[first]) * 1e3:.3f}")
+    print(f"cm_error_mv = {abs(common) * 1e3:.3f}")
 
 
 if __name__ == "__main__":

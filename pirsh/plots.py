@@ -2,7 +2,6 @@
 # plots.py   typical-curve plots of the datasheet
 # ============================================================================
 
-import importlib.util
 import math
 import re
 import sys
@@ -13,11 +12,11 @@ import numpy as np
 
 from pirsh import model, spectra
 from pirsh.loopgain import injected, margin
-from pirsh.noise import group_powers
+from pirsh.noise import GROUPS, core_groups, group_powers
 from pirsh.ramp_table import read_figures
-from pirsh.records import held_record, hold_windows, lead_in
+from pirsh.records import code_readings, held_record, hold_windows, lead_in
 from pirsh.settling import settling_time
-from pirsh.trim import CODE_COUNT
+from pirsh.trim import CODE_COUNT, REACH_CODES, REACH_HOLDS
 from pirsh.waveform import read_wrdata
 
 CORNERS         = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -28,7 +27,6 @@ SETTLE_LIMIT_S  = 200e-9
 SETTLE_BAND     = 2.5e-4        # fraction of the step
 NOISE_CORNER    = "tt_temp_85"
 NOISE_FILE      = "noise_density.raw"
-BENCH           = Path(__file__).resolve().parents[1] / "bench"
 
 COLORS = {"tt": "#1f77b4", "ss_hot": "#d62728", "ss_cold": "#9467bd", "ff_cold": "#2ca02c"}
 SIZE   = (6.4, 3.6)
@@ -37,15 +35,6 @@ DPI    = 100
 
 class PlotError(Exception):
     """A run file that a plot needs is missing or garbled."""
-
-
-def bench_module(name):
-    """A post script of bench/, loaded for the rules it defines."""
-    path = BENCH / f"{name}.py"
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 # ----------------------------------------------------------------------------
@@ -328,7 +317,7 @@ class Noise:
 def read_noise_density(run, corner=NOISE_CORNER):
     """Output noise density of the noise bench by device group at one corner.
 
-    Devices are grouped by the rules of bench/noise_post.py, the extracted
+    Devices are grouped by the rules of pirsh.noise, the extracted
     core's by the nets of its devices.
     """
     path = run_file(run, "noise", corner, NOISE_FILE)
@@ -338,12 +327,11 @@ def read_noise_density(run, corner=NOISE_CORNER):
         frequency, total, devices = device_densities(names, values)
     except PlotError as error:
         raise located(path, error) from None
-    rules = bench_module("noise_post")
     try:
-        known = rules.core_groups(devices, cells.read_text())
+        known = core_groups(devices, cells.read_text())
     except ValueError as error:
         raise PlotError(f"{cells}: {error}") from None
-    powers = group_powers(devices, rules.GROUPS, known=known)
+    powers = group_powers(devices, GROUPS, known=known)
     groups = {name: np.sqrt(np.broadcast_to(power, frequency.shape)) for name, power in powers.items()}
     return Noise(frequency, np.sqrt(total), groups)
 
@@ -356,7 +344,6 @@ class Offsets:
 
 def read_offsets(run):
     """Held output offset against trim code, model and transistors, by corner."""
-    read = bench_module("trimrange_post").READ
     found = {}
     for corner in CORNERS:
         fitted = parameters(run, corner)
@@ -365,15 +352,14 @@ def read_offsets(run):
 
         folder = corner_folder(run, "trimrange", corner)
         path = folder / "trimrange.dat"
-        vdd = supply(folder)
         try:
-            data, _, held, _ = held_record(path, vdd)
-            first = lead_in(data)
+            readings, _ = code_readings(path, supply(folder), len(REACH_CODES), REACH_HOLDS)
         except ValueError as error:
             raise located(path, error) from None
-        if len(held) <= first + max(read.values()):
-            raise PlotError(f"{path}: only {len(held)} held samples")
-        measured = {code: float(held[first + index]) for code, index in read.items()}
+        if None in readings:
+            read = sum(reading is not None for reading in readings)
+            raise PlotError(f"{path}: only {read} held samples of the {len(REACH_CODES)} codes")
+        measured = dict(zip(REACH_CODES, readings))
         found[corner] = Offsets(modelled, measured)
     return found
 

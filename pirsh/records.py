@@ -261,3 +261,19 @@ def hold_windows(data, edges, vdd, period=500e-9):
             raise ValueError(f"no single phi2 rise before the edge at {end * 1e6:.3f} us")
         windows.append((float(begun[0]), float(end)))
     return windows
+
+
+def code_readings(path, vdd, count, holds_per_code=1):
+    """Held output at each of count codes applied in turn after the lead-in.
+
+    Each code is read at the last of its holds_per_code holds. Returns the
+    readings, None for a code whose hold the record does not reach, and the
+    held CM error at the first hold after the lead-in.
+    """
+    data, _, held, held_common = held_record(path, vdd)
+    first = lead_in(data)
+    readings = []
+    for index in range(count):
+        sample = first + holds_per_code * index + holds_per_code - 1
+        readings.append(float(held[sample]) if sample < len(held) else None)
+    return readings, float(held_common[first])

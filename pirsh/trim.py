@@ -13,6 +13,11 @@ TRIM_BITS  = 6
 CODE_COUNT = 1 << TRIM_BITS
 MID_CODE   = 32
 
+# codes of the trim-range bench in order, each held for two periods and
+# read at the second
+REACH_CODES = (32, 63, 0)
+REACH_HOLDS = 2
+
 
 class TrimError(Exception):
     """The trim could not choose a code, and none was written."""

@@ -29,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from pirsh import model
-from pirsh.records import held_record, lead_in
+from pirsh.records import code_readings
 from pirsh.trim import MID_CODE, TRIM_BITS, TrimError, trim, weight_codes
 
 PARTS       = 1000
@@ -54,20 +54,18 @@ class StudyError(ValueError):
 def read_session(path, vdd=VDD):
     """Offset at code 0 and the six bit weights (V) of one weight session record.
 
-    The reading of the i-th code of weight_codes() is the held sample at the
-    lead-in plus i (the bench holds each code for one period). A missing,
-    garbled or short record raises StudyError.
+    The record is read as the trim bench reads it, one hold per code. A
+    missing, garbled or short record raises StudyError.
     """
     codes = weight_codes()
     try:
-        data, _, held, _ = held_record(path, vdd)
-        first = lead_in(data)
+        readings, _ = code_readings(path, vdd, len(codes))
     except ValueError as error:
         raise StudyError(f"{path}: {error}") from None
-    if len(held) < first + len(codes):
-        raise StudyError(f"{path}: {len(held)} held samples, the weight session needs "
-                         f"{first + len(codes)} (lead-in {first} and {len(codes)} codes)")
-    readings = np.asarray(held[first:first + len(codes)], dtype=float)
+    if None in readings:
+        raise StudyError(f"{path}: the record ends before the held samples of all "
+                         f"{len(codes)} codes of the weight session")
+    readings = np.asarray(readings, dtype=float)
     if not np.all(np.isfinite(readings)):
         raise StudyError(f"{path}: a reading of the weight session is not finite")
     return np.concatenate(([readings[0]], readings[1:] - readings[0]))

@@ -5,8 +5,9 @@
 import numpy as np
 import pytest
 
-from pirsh.records import (held_record, held_samples, lead_in, phase_windows, plate_figures,
-                           rail_margin, ready_time, startup_figures, window_mean, worst_error)
+from pirsh.records import (code_readings, held_record, held_samples, hold_windows, lead_in,
+                           phase_windows, plate_figures, rail_margin, ready_time, startup_figures,
+                           window_mean, worst_error)
 
 
 def square_clock(t, period=500e-9, high=3.3):
@@ -323,3 +324,34 @@ def test_plate_figures_garbled():
     record["v(dif)"] = np.abs(record["v(dif)"])
     with pytest.raises(ValueError):
         plate_figures(record, 2.97, 1.7)
+
+
+def test_code_readings_of_a_known_session():
+    record = "tests/cases/trim_yield_session.txt"
+    # lead-in of one period, then seven codes whose held outputs are known
+    readings, common = code_readings(record, 3.3, 7)
+    assert readings == pytest.approx([20.0e-3, 19.37e-3, 18.74e-3, 17.48e-3, 14.95e-3, 9.9e-3, -0.3e-3],
+                                     abs=1e-9)
+    assert common == pytest.approx(2e-3, abs=1e-9)
+    # two holds per code read the second of each pair, and a code past the end reads None
+    paired, _ = code_readings(record, 3.3, 4, holds_per_code=2)
+    assert paired[:3] == pytest.approx([19.37e-3, 17.48e-3, 9.9e-3], abs=1e-9)
+    assert paired[3] is None
+
+
+def test_code_readings_of_a_missing_record_fail(tmp_path):
+    with pytest.raises((ValueError, OSError)):
+        code_readings(tmp_path / "none.dat", 3.3, 7)
+
+
+def test_hold_windows_pair_each_edge_with_its_phi2_rise():
+    t = np.linspace(0, 1.5e-6, 15001)
+    # phi2 high from 260 ns to 498 ns of each 500 ns period
+    phi2 = np.where(((t % 500e-9) > 260e-9) & ((t % 500e-9) < 498e-9), 3.3, 0.0)
+    windows = hold_windows({"time": t, "v(xdut.phi2)": phi2}, [500e-9, 1000e-9], 3.3)
+    assert windows[0] == pytest.approx((260e-9, 500e-9), abs=0.2e-9)
+    assert windows[1] == pytest.approx((760e-9, 1000e-9), abs=0.2e-9)
+    with pytest.raises(ValueError, match="no single phi2 rise"):
+        hold_windows({"time": t, "v(xdut.phi2)": np.zeros_like(t)}, [500e-9], 3.3)
+    with pytest.raises(ValueError, match="phi2"):
+        hold_windows({"time": t}, [500e-9], 3.3)
