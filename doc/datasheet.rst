@@ -229,7 +229,8 @@ after the code has been applied for one full period.
    one) to the trim pins or the chip's trim register.
 
 The averaging matters. A held sample carries about 120 uV rms of noise at
-tt, and the reading at code 0 enters every prediction. The 1000 parts of
+tt (the model's noise at tt in section 8.2, an estimate from .noise plus
+kT/C), and the reading at code 0 enters every prediction. The 1000 parts of
 the study below, read with one held sample per code, gave 97.7 % within
 0.6 mV and a worst part at 1.36 mV, against the figures below with 64
 (the study's functions on the same data with one held sample per code, run
@@ -297,8 +298,10 @@ model or, where the table says so, from the transistors.
 The model's THD follows the transistors' within 1 dB at tt, ss_hot and
 ss_cold (0.40, 0.95 and 0.33 dB, the transistors' figures from the thd
 bench in the same run). At ff_cold it reads -97.9 dBc against -92.74 dBc.
-There the tracking term is small, and the transistors' HD2, HD4 and HD5,
-between -98 and -105 dBc, which the model does not hold, set their THD.
+There the model's HD3 is close to the transistors' (-98.9 dBc), and the
+transistors' HD2, HD4, HD5 and HD6, between -98 and -106 dBc, which the
+model does not hold, set their THD (harmonics of the thd bench's record at
+ff_cold in that CI run, extracted core).
 The model's settling time is 5 to 17 % shorter than that of the
 transistors' step run at the same corner. The model's step starts at vcm
 at the phi2 edge, while the transistors' hold starts with the kick of the
@@ -377,8 +380,9 @@ two sides, which the model does not hold. A TG twice as wide made THD worse by 5
 better. Its Ron falls by half, but its junctions on the input node double,
 and they are charged through the 100 ohm source, so the delay that sets
 the THD is mostly that of the input node's junctions and the well diode,
-not the TG's Ron (at tt the delay at vcm is about 1.2 ns against about
-0.06 ns of Ron times Cs). The model's tracking term therefore uses the
+not the TG's Ron. At tt the delay at vcm is about 1.2 ns against about
+0.06 ns of Ron times Cs (model_track in that CI run, on the sampler's
+schematic). The model's tracking term therefore uses the
 delay of the whole input path against level, from an AC run of the sampler
 at each level, and not Ron alone. It follows the transistors' THD to within
 0.5 dB in each of the four runs at bin 31, and their HD3 at bin 3 on
@@ -433,7 +437,8 @@ as covered.
   sampled kT/C. ngspice has no periodic noise analysis and its devices are
   silent in transient.
 - The low-frequency phase of the differential loop gain on the extracted
-  core is near -25 deg at ff_cold (-3.6 deg on the schematic), which puts
+  core is near -25 deg at ff_cold in that CI run (-3.6 deg on the schematic
+  in the CI run of commit b38d606), which puts
   the first pole of that loop near 2 Hz. The sign of the loop is right and
   the row is met; the cause was not traced.
 - The model holds no term that differs between the two sides, so it

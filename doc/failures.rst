@@ -250,3 +250,13 @@ which had converged. The command benches took any output line holding
 runs of the command benches now look for ngspice's own error lines (a line
 that starts with "error", "error:" anywhere, or an aborted simulation), with
 a test that tells those from figure names.
+
+24. Model bench at one corner only
+==================================
+
+The first CI run with the model bench ran it at tt alone, although the
+bench is meant to fit the model at every corner. signoff runs a bench only
+at the corners of the rows that read its figures, and the bench's only row
+then was model_thd, which the specification holds at tt. A row of the
+project's own, model_thd_corner, now holds the model's THD at every corner
+to the specification's -72 dBc, so the bench runs at all four.
