@@ -201,7 +201,12 @@ def main():
     # the transistors' THD record at tt runs alongside the block runs
     transistors = runs.start("thd") if corner == "tt" else None
 
-    p, step, noise = fit(runs)
+    try:
+        p, step, noise = fit(runs)
+    except BaseException:
+        if transistors is not None:
+            session.stop(transistors[1])
+        raise
     model.save(p, folder / "model_params.json", corner)
     record = model.tone_record(p, POINTS, TONE_BIN)
     thd = thd_dbc(record, TONE_BIN)

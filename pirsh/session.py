@@ -88,6 +88,15 @@ def start(folder, name, deck):
     return process, (out, err), folder / name
 
 
+def stop(started):
+    """End a run from start() that is no longer wanted."""
+    process, files, _ = started
+    process.kill()
+    process.wait()
+    for handle in files:
+        handle.close()
+
+
 def finish(started):
     """Wait for a run from start() and return what it printed, or raise.
 

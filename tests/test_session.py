@@ -48,3 +48,15 @@ def test_bench_deck_needs_a_title(tmp_path):
 ])
 def test_error_lines_are_told_from_figures(text, failed):
     assert bool(session.ERROR.search(text)) == failed
+
+
+def test_a_started_run_can_be_stopped(tmp_path, monkeypatch):
+    # a stand-in for ngspice that would run for a minute
+    fake = tmp_path / "bin"
+    fake.mkdir()
+    (fake / "ngspice").write_text("#!/bin/sh\nsleep 60\n")
+    (fake / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake}:/usr/bin:/bin")
+    started = session.start(tmp_path, "long", "title\n.end\n")
+    session.stop(started)
+    assert started[0].returncode is not None
