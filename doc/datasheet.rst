@@ -37,9 +37,9 @@ standard cells are 1.2 V devices and every device here is sg13_hv on the
 transistor circuits inside their blocks (pirsh architecture, section 9).
 The trim code is static on pins.
 
-Figures in this datasheet come from the CI run of commit 9e5ce7a on
-2026-12-21 (``.ci/run`` in a fresh clone with an empty HOME), unless a
-figure names another run. Each says whether it comes from the extracted core, the schematic, the
+Figures in this datasheet come from the CI run of commit 9837c58 on
+2026-12-21 (``.ci/run`` in a fresh clone of main with an empty HOME), unless
+a figure names another run. Each says whether it comes from the extracted core, the schematic, the
 model or an estimate. "Extracted" means that pirsh_core was simulated from
 its extracted layout (Magic's netlist, parallel fingers merged) with the
 sampler, the clock generator and the bias from their schematics with
@@ -321,7 +321,7 @@ their dummies twice as wide. The table below lists these runs. The
 transistor figures are THD runs of the extracted core (the CI run of commit
 d01a350 as designed, and scratch copies of that commit with the one change,
 run with ``signoff sim`` on 2026-12-21). The model figures use the
-parameters of the corner's model bench in the CI run of commit 9e5ce7a,
+parameters of the corner's model bench in the CI run of commit 9837c58,
 with the record taken at bin 3 for the second pair of rows, and with the
 tracking delay of a model_track run of the wide TG for the third.
 

@@ -33,11 +33,8 @@ makes the sample, early and hold phases.
 ## Results
 
 The table below is signoff's specification table (`spec/table.md`) from the
-CI run of commit 9e5ce7a on 2026-12-21 at 09:26, `.ci/run` in a fresh clone
-of the branch with an empty HOME. Its circuit and benches are those of main.
-The later commits change documents, plots and Python that no bench runs,
-and how the THD and SNDR functions check their record, which the thd bench
-uses; that change moves no figure of the Python tests.
+CI run of commit 9837c58 on 2026-12-21 at 10:28, `.ci/run` in a fresh clone
+of main with an empty HOME. Later commits change only documents.
 `pirsh_core` is simulated from its extracted netlist (Magic's, with parallel
 fingers merged), and the sampler, the clock generator and the bias from
 their schematics with estimated wire loads. signoff's Status column says
@@ -274,21 +271,23 @@ with all eight cores busy, so a bench alone runs somewhat faster.
 
 | Bench | Runs | Longest run | Total |
 |---|---|---|---|
-| trim | 20 samples at tt | 3.2 min | 48.3 min |
-| startup | 4 corners, 3 codes each | 9.8 min | 32.3 min |
-| thd | 4 corners | 9.2 min | 31.3 min |
-| model | 4 corners | 9.3 min (tt) | 24.9 min |
-| settle | 4 corners | 2.4 min | 8.0 min |
-| function | 4 corners | 1.9 min | 6.6 min |
-| plates | 4 corners | 1.8 min | 6.0 min |
-| trimrange | 4 corners | 1.4 min | 4.8 min |
+| trim | 20 samples at tt | 3.9 min | 68.4 min |
+| thd | 4 corners | 11.0 min | 36.6 min |
+| startup | 4 corners, 3 codes each | 9.6 min | 32.3 min |
+| model | 4 corners | 8.8 min (tt) | 20.8 min |
+| settle | 4 corners | 2.5 min | 8.5 min |
+| function | 4 corners | 2.2 min | 7.2 min |
+| trimrange | 4 corners | 1.9 min | 6.5 min |
+| plates | 4 corners | 1.4 min | 4.3 min |
 | power | tt | 1.8 min | 1.8 min |
-| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 1.6 min | 10.4 min |
+| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 2.5 min | 12.7 min |
 
 The model bench's block runs take 4 to 5 minutes at each corner. At tt it
 also runs the thd bench's deck on a second core beside them, which sets its
-9.3 minutes. `make gds` and `make extracted` take about a minute before the
+8.8 minutes. `make gds` and `make extracted` take about a minute before the
 benches, and `signoff/pirsh_core.toml` (DRC, LVS and the core's own bench)
-about a minute after them. The whole CI run took 24.6 minutes on 8 cores
-(174 CPU-minutes of benches, the second core of the model bench at tt not
-counted), and the Python tests take about five seconds.
+about a minute after them. The whole CI run took 28.5 minutes on 8 cores
+(199 CPU-minutes of benches, the second core of the model bench at tt not
+counted), and the Python tests take about five seconds. The same benches
+took 24.6 minutes and 174 CPU-minutes in the CI run of commit 9e5ce7a, so
+the time of a whole run varies by some minutes from run to run.
