@@ -289,5 +289,11 @@ benches, and `signoff/pirsh_core.toml` (DRC, LVS and the core's own bench)
 about a minute after them. The whole CI run took 28.5 minutes on 8 cores
 (199 CPU-minutes of benches, the second core of the model bench at tt not
 counted), and the Python tests take about five seconds. The same benches
-took 24.6 minutes and 174 CPU-minutes in the CI run of commit 9e5ce7a, so
-the time of a whole run varies by some minutes from run to run.
+took 24.6 minutes and 174 CPU-minutes in the CI run of commit 9e5ce7a, and
+33.1 minutes and 236 CPU-minutes in the CI run of commit 7a36158 (documents
+only since 9837c58, the same figures), so the machine's speed moves a whole
+run by several minutes, and on a slow day it passes 30 minutes. The longest
+single run of that slow run was the thd bench at ss_cold, 14.0 minutes.
+The model bench's run at tt starts about 20 minutes into the benches,
+because signoff starts the benches in the order of their rows, and its
+transistor THD run then sets the end of the run.
