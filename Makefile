@@ -49,7 +49,9 @@ test:
 # drawn core, from its KLayout script in the kit's Python ($PYTHON_EXE)
 GDS := build/gds/pirsh_core.gds
 gds: $(GDS)
-$(GDS): layout/pirsh_core.py
+CORE_LAYOUT := layout/drawing.py layout/pirsh_ota.py layout/pirsh_trim.py layout/pirsh_cmfb.py \
+               layout/pirsh_corebias.py layout/pirsh_core.py
+$(GDS): $(CORE_LAYOUT)
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: the layout needs the kit's KLayout Python"; exit 1; }
 	mkdir -p $(dir $@)
 	$(PYTHON_EXE) layout/pirsh_core.py $@

@@ -406,8 +406,9 @@ Ron change at ss_cold rises from 3.2 to 175 ohm against 8 ohm.
 9. Layout
 =========
 
-pirsh_core (OTA, CMFB, trim DAC and local bias) is drawn by
-``layout/pirsh_core.py`` from the kit's PCells and is 373.75 um by
+pirsh_core (OTA, CMFB, trim DAC and local bias) is drawn from the kit's
+PCells by one script a block and one for the core's assembly (``layout/``),
+and is 373.75 um by
 196.80 um. The input pair is a common-centroid quad with dummies, the
 mirror rows are interdigitated with end dummies, the DAC units form a
 common-centroid array inside a dummy ring, and Cc and the CMFB capacitors

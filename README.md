@@ -142,9 +142,13 @@ the trimmed offset, the gain rows and the clock rows moved by less than
 
 ## Drawn core
 
-`pirsh_core` is drawn by `layout/pirsh_core.py`, a KLayout Python script that
-places the kit's PCells (library SG13_dev) at coordinates of its own and
-wires them with straight Metal1 to Metal4 segments. `make gds` runs it in
+`pirsh_core` is drawn by KLayout Python scripts that place the kit's PCells
+(library SG13_dev) at coordinates of their own and wire them with straight
+Metal1 to Metal4 segments. Each block has its own script
+(`layout/pirsh_ota.py`, `pirsh_cmfb.py`, `pirsh_trim.py` and
+`pirsh_corebias.py`), `layout/pirsh_core.py` places the four and joins them,
+and `layout/drawing.py` holds the device, strap, via-stack and pin helpers
+that they share. `make gds` runs them in
 the kit's Python (`$PYTHON_EXE`) and writes build/gds/pirsh_core.gds, which
 is never committed. The four blocks sit in a row under a channel of Metal4
 tracks, with every port of the core as a Metal3 pin on its top edge. The
@@ -258,7 +262,7 @@ pytest from PyPI, make from Debian) and runs `make check`.
 |---|---|
 | circuit/ | one subcircuit a file, with the top level pirsh.sp |
 | bench/ | ngspice decks, their include files, and the scripts a bench runs after its deck |
-| layout/ | the KLayout script of the drawn core and the script of its picture |
+| layout/ | one KLayout script a drawn cell, their shared drawing helpers, the layer-by-layer XOR of two GDS files and the script of the pictures |
 | pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure, the merging of the extracted netlist, the behavioural model and the records and plots made from it |
 | tests/ | tests of the Python, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the open list |
