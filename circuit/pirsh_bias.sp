@@ -20,10 +20,4 @@ XM2b   leg2   ibias  vss     vss  sg13_hv_nmos  w=4u  l=8u
 XM3t   ib3    ibias  leg3    vss  sg13_hv_nmos  w=4u  l=2u
 XM3b   leg3   ibias  vss     vss  sg13_hv_nmos  w=4u  l=8u
 
-* wire loads, removed once drawn
-XCw0   ibias  vss  cparasitic  c=20f
-XCw1   ib1    vss  cparasitic  c=30f
-XCw2   ib2    vss  cparasitic  c=30f
-XCw3   ib3    vss  cparasitic  c=30f
-
 .ends pirsh_bias
