@@ -98,13 +98,4 @@ Xg1    phi2b     holdfb1   vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=2.
 Xg2    holdfb1   holdfb2   vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=2.8u  lenp=2.8u
 Xg3    holdfb2   holdfb    vdd vss  pirsh_clkgen_inv  wn=1u    wp=2.5u   lenn=2.8u  lenp=2.8u
 
-* wire loads, removed once drawn
-XCw1   early    vss  cparasitic  c=5f
-XCw2   samplen  vss  cparasitic  c=10f
-XCw3   hold     vss  cparasitic  c=10f
-XCw4   phi1     vss  cparasitic  c=40f
-XCw5   phi1b    vss  cparasitic  c=40f
-XCw6   phi2     vss  cparasitic  c=20f
-XCw7   phi2b    vss  cparasitic  c=20f
-
 .ends pirsh_clkgen
