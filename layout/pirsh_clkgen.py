@@ -1,0 +1,443 @@
+# ============================================================================
+# pirsh_clkgen.py   drawn non-overlapping clock generator
+# ============================================================================
+
+import sys
+
+from drawing import Drawing, Mos, write
+
+
+# ----------------------------------------------------------------------------
+# Floorplan (um, origin at the lower-left corner)
+# ----------------------------------------------------------------------------
+# Two bands, each a ptap, an NMOS row with its gates on top, a channel of
+# Metal2 tracks, a PMOS row with its gates below and an ntap. The logic band
+# sits at the bottom and the phase drivers in the band along the top edge.
+# Inter-band nets rise on Metal3 in the gaps between columns and jog on
+# Metal4 between the bands.
+
+CLK_BAR       = 5.0         # vdd bar on the left edge, vss bar on the right
+CLK_GAP       = 1.4         # between columns
+CLK_PIN       = 2.0         # pin height on both edges
+CLK_HEIGHT    = 65.0
+
+LOGIC = {
+    "ptap":     3.0,        # active bottoms of the taps and NMOS, top of PMOS
+    "nmos":     4.8,
+    "pmos_top": 24.4,
+    "ntap":     25.3,
+    "tracks":   (10.0, 10.8, 11.6, 12.4, 13.2),
+}
+DRIVE = {
+    "ptap":     27.4,
+    "nmos":     29.2,
+    "pmos_top": 59.7,
+    "ntap":     60.6,
+    "tracks":   (40.4, 41.2, 42.0, 42.8, 43.6),
+}
+
+CLK_JOGS      = (24.9, 25.7, 26.5, 27.3, 28.1)     # Metal4 rows between the bands
+CLK_LEFT      = 7.4         # first logic column, after the phi2b drop
+
+# Phase lines rise from the NMOS drain bars to the top edge. The widths follow
+# the loads, about 3.6 pF on phi1b and 1.7 pF on phi1, for their 1 ns edges.
+LINE = {
+    "phi1":   2.0,
+    "phi1b":  4.0,
+    "phi2":   1.0,
+    "phi2b":  1.5,
+    "phi1e":  1.0,
+    "phi1eb": 1.0,
+}
+CLK_SPLIT     = 0.3         # phi1 and phi1b lines, each this far off the centre
+
+# delay capacitor and resistor, at the right end of the logic band
+CAP_SIDE      = 16.0
+CAP_Y         = 14.0
+RES_LENGTH    = 13.0
+RES_Y         = 7.05        # upper edge of the rotated bar
+
+# ----------------------------------------------------------------------------
+# Columns, left to right
+# ----------------------------------------------------------------------------
+# Inverters: (finger, length, fingers) of the NMOS and PMOS, input, output.
+# NOR gates: NMOS finger, PMOS finger, PMOS fingers a device, inputs a and b,
+# output. A NOR's a input takes the upper track so that its gate risers
+# clear those of b.
+
+LOGIC_COLUMNS = [
+    ("Xg1",  "inv", (1.0, 2.8, 1), (2.5, 2.8, 1), "phi2b", "holdfb1"),
+    ("Xg2",  "inv", (1.0, 2.8, 1), (2.5, 2.8, 1), "holdfb1", "holdfb2"),
+    ("Xg3",  "inv", (1.0, 2.8, 1), (2.5, 2.8, 1), "holdfb2", "holdfb"),
+    ("Xsg",  "nor", 2.0, 10.0, 1, "clkn", "holdfb", "early"),
+    ("Xin1", "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "clk", "clkn"),
+    ("Xin2", "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "clkn", "clkp"),
+    ("Xck1", "inv", (1.0, 2.0, 1), (2.5, 2.0, 1), "clkp", "clkd1"),
+    ("Xck2", "inv", (1.0, 2.0, 1), (2.5, 2.0, 1), "clkd1", "clkd"),
+    ("Xhg",  "nor", 4.0, 10.0, 2, "clkd", "samplefb", "hold"),
+    ("Xf2",  "inv", (1.0, 3.5, 1), (2.5, 3.5, 1), "samplefb1", "samplefb"),
+    ("Xf1",  "inv", (1.0, 3.5, 1), (2.5, 3.5, 1), "phi1", "samplefb1"),
+    ("Xsn",  "nor", 4.0, 10.0, 2, "early", "late", "samplen"),
+    ("Xl2",  "inv", (1.0, 0.45, 1), (2.5, 0.4, 1), "lateslow", "late"),
+    ("Xl1",  "inv", (4.0, 0.45, 1), (10.0, 0.4, 2), "early", "late1"),
+]
+
+# Drivers from the centre outwards; the left list runs right to left.
+DRIVE_LEFT = [
+    ("Xs3",  "inv", (6.0, 0.45, 4), (10.0, 0.4, 6), "sample2", "phi1"),
+    ("Xs2",  "inv", (6.0, 0.45, 1), (7.5, 0.4, 2), "sample1", "sample2"),
+    ("Xs1",  "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "samplen", "sample1"),
+    ("Xe5",  "inv", (8.0, 0.45, 1), (10.0, 0.4, 2), "earlyb2", "phi1eb"),
+    ("Xe4",  "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "earlyb1", "earlyb2"),
+    ("Xe3",  "inv", (1.0, 0.45, 1), (2.5, 0.4, 1), "early", "earlyb1"),
+    ("Xh5",  "inv", (10.0, 0.45, 2), (10.0, 0.4, 5), "holdb2", "phi2b"),
+    ("Xh4",  "inv", (6.0, 0.45, 1), (7.5, 0.4, 2), "holdb1", "holdb2"),
+    ("Xh3",  "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "hold", "holdb1"),
+]
+DRIVE_RIGHT = [
+    ("Xs5",  "inv", (8.0, 0.45, 8), (10.0, 0.4, 16), "sampleb1", "phi1b"),
+    ("Xs4",  "inv", (6.0, 0.45, 1), (15.0, 0.4, 1), "samplen", "sampleb1"),
+    ("Xe1",  "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "early", "earlyn"),
+    ("Xe2",  "inv", (8.0, 0.45, 1), (10.0, 0.4, 2), "earlyn", "phi1e"),
+    ("Xh1",  "inv", (3.0, 0.45, 1), (7.5, 0.4, 1), "hold", "holdn"),
+    ("Xh2",  "inv", (6.0, 0.45, 2), (10.0, 0.4, 3), "holdn", "phi2"),
+]
+
+# channel track of each net, 0 the lowest
+LOGIC_TRACKS = {
+    "phi2b": 0, "holdfb1": 1, "holdfb2": 0, "holdfb": 1, "clkn": 2, "clk": 0,
+    "clkp": 1, "clkd1": 0, "clkd": 1, "samplefb": 0, "samplefb1": 1, "phi1": 0,
+    "early": 4, "late": 2, "lateslow": 3, "late1": 1,
+}
+DRIVE_TRACKS = {
+    "hold": 4, "early": 3, "samplen": 2,
+    "holdb1": 0, "holdb2": 1, "earlyb1": 0, "earlyb2": 1, "sample1": 0, "sample2": 1,
+    "sampleb1": 0, "earlyn": 0, "holdn": 1,
+}
+
+# Inter-band nets: source band, gap index in the other band (gap k lies left
+# of column k), Metal4 jog row.
+CLK_CROSSINGS = {
+    "phi2b":   ("drive", 0, 0),
+    "early":   ("logic", None, 1),
+    "hold":    ("logic", None, 2),
+    "samplen": ("logic", None, 3),
+    "phi1":    ("drive", 11, 4),
+}
+
+
+def span(fingers, length):
+    return fingers * (length + Mos.SD) + 0.30
+
+
+# ----------------------------------------------------------------------------
+# Band
+# ----------------------------------------------------------------------------
+class Band:
+    """One band of columns with its taps, wells and channel tracks."""
+
+    def __init__(self, drawing, cell, plan, tracks):
+        self.d, self.cell = drawing, cell
+        self.plan = plan
+        self.track_of = tracks
+        self.spans = {}
+        self.columns = []       # (left, right) of each column
+        self.lines = []         # Metal3 output lines (x, width)
+        self.outputs = {}       # output net: (x, y of the NMOS bar)
+
+    def track(self, net):
+        return self.plan["tracks"][self.track_of[net]]
+
+    def reach(self, net, x):
+        low, high = self.spans.get(net, (x, x))
+        self.spans[net] = (min(low, x), max(high, x))
+
+    def gate(self, mos, index, net):
+        """Metal1 riser from a gate landing to its net's track."""
+        x, y = mos.gates[index]
+        y_track = self.track(net)
+        self.d.box(self.cell, "m1", x - 0.13, min(y, y_track) - 0.08, x + 0.13,
+                   max(y, y_track) + 0.08)
+        self.reach(net, x)
+        return x
+
+    def join(self, net, xs):
+        """Gate risers of one net in one column, joined on the track by one via."""
+        y = self.track(net)
+        self.d.box(self.cell, "m1", min(xs) - 0.13, y - 0.13, max(xs) + 0.13, y + 0.13)
+        self.d.via(self.cell, (min(xs) + max(xs)) / 2, y, "m1", "m2")
+
+    def sources(self, mos, xs):
+        if mos.kind == "n":
+            for x in xs:
+                self.d.strap(self.cell, x, mos.y, self.plan["ptap"] + 0.5)
+        else:
+            for x in xs:
+                self.d.strap(self.cell, x, mos.y + mos.finger, self.plan["ntap"] + 0.5)
+
+    def bar(self, mos, xs, y, x_line=None, width=0.3):
+        """Drain stripes onto a Metal2 bar at y, optionally onto a Metal3 line."""
+        rows = max(1, min(4, int((mos.finger - 0.6) / 1.2) + 1))
+        height = 0.19 + (rows - 1) * 0.41 + 0.16
+        for x in xs:
+            self.d.via(self.cell, x, y, "m1", "m2", rows=rows)
+        ends = list(xs)
+        if max(ends) - min(ends) < 0.3:
+            ends += [min(ends) + 0.3]
+        if x_line is not None:
+            ends += [x_line - width / 2 + 0.15, x_line + width / 2 - 0.15]
+            columns = max(1, int((width - 0.1) / 0.41))
+            via_rows = max(1, int((height - 0.1) / 0.41))
+            self.d.via(self.cell, x_line, y, "m2", "m3", columns=columns, rows=via_rows)
+        self.d.box(self.cell, "m2", min(ends) - 0.15, y - height / 2, max(ends) + 0.15,
+                   y + height / 2)
+        return height
+
+    def column(self, spec, x, x_line=None):
+        """One inverter or NOR with its left edge at x; returns its right edge."""
+        if spec[1] == "inv":
+            return self.inverter(spec, x, x_line)
+        return self.nor(spec, x)
+
+    def inverter(self, spec, x, x_line):
+        _, _, n_size, p_size, net_in, net_out = spec
+        d, cell = self.d, self.cell
+        nmos = Mos(d, cell, "n", *n_size, x, self.plan["nmos"], top=True)
+        pmos = Mos(d, cell, "p", *p_size, x, self.plan["pmos_top"] - p_size[0], top=False)
+        self.sources(nmos, nmos.stripes[0::2])
+        self.sources(pmos, pmos.stripes[0::2])
+
+        drains = pmos.stripes[1::2]
+        x_out = drains[len(drains) // 2] if net_out in LINE else drains[0]
+        if x_line is not None:
+            x_out = x_line
+        width = LINE.get(net_out, 0.3)
+        self.output(nmos, nmos.stripes[1::2], pmos, drains, x_out, width, net_out)
+
+        xs = [self.gate(nmos, 0, net_in), self.gate(pmos, 0, net_in)]
+        self.join(net_in, xs)
+        return max(nmos.right, pmos.right)
+
+    def nor(self, spec, x):
+        _, _, n_finger, p_finger, pairs, net_a, net_b, net_out = spec
+        d, cell = self.d, self.cell
+        nmos = Mos(d, cell, "n", n_finger, 0.45, 2, x, self.plan["nmos"], top=True,
+                   groups=[(0, 1), (1, 1)])
+        pmos = Mos(d, cell, "p", p_finger, 0.4, 2 * pairs, x, self.plan["pmos_top"] - p_finger,
+                   top=False, groups=[(0, pairs), (pairs, pairs)])
+        self.sources(nmos, nmos.stripes[0::2])
+
+        # series pair: vdd, mid, out for single fingers, else mid vdd mid out mid
+        if pairs == 1:
+            self.sources(pmos, [pmos.stripes[0]])
+            outs = [pmos.stripes[2]]
+        else:
+            self.sources(pmos, [pmos.stripes[1]])
+            outs = [pmos.stripes[3]]
+            self.bar(pmos, pmos.stripes[0::2], pmos.y + 1.0)
+        self.output(nmos, [nmos.stripes[1]], pmos, outs, outs[0], 0.3, net_out)
+
+        for index, net in ((0, net_a), (1, net_b)):
+            xs = [self.gate(nmos, index, net), self.gate(pmos, index, net)]
+            self.join(net, xs)
+        return max(nmos.right, pmos.right)
+
+    def output(self, nmos, n_drains, pmos, p_drains, x_out, width, net):
+        y_n = nmos.y + min(nmos.finger / 2, 3.0)
+        y_p = pmos.y + pmos.finger / 2
+        self.bar(nmos, n_drains, y_n, x_out, width)
+        self.bar(pmos, p_drains, y_p, x_out, width)
+        top = CLK_HEIGHT if net in LINE else y_p + 0.3
+        self.d.box(self.cell, "m3", x_out - width / 2, y_n - 0.3, x_out + width / 2, top)
+        self.lines.append((x_out, width))
+        self.outputs[net] = (x_out, y_n)
+        if net in self.track_of:
+            self.d.via(self.cell, x_out, self.track(net), "m2", "m3")
+            self.reach(net, x_out)
+
+    def gap(self, index):
+        """x centre of the gap left of column index."""
+        if index == 0:
+            return self.columns[0][0] - CLK_GAP / 2
+        return (self.columns[index - 1][1] + self.columns[index][0]) / 2
+
+    def tracks(self):
+        """Metal2 tracks, with a check that nets sharing a track do not meet."""
+        used = {}
+        for net, (low, high) in self.spans.items():
+            y = self.track(net)
+            for other, (o_low, o_high) in used.get(y, []):
+                if low < o_high + 0.8 and o_low < high + 0.8:
+                    raise ValueError(f"tracks of {net} and {other} meet at y {y}")
+            used.setdefault(y, []).append((net, (low, high)))
+            self.d.box(self.cell, "m2", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
+
+    def wells(self, left, right, p_low):
+        """Taps, ThickGateOx, NWell and pSD over the band's columns."""
+        d, cell, plan = self.d, self.cell, self.plan
+        width = f"{right - left + 1.0:.3f}u"
+        d.place(cell, d.pcell("ptap1", w=width, l="1u"), left - 0.5, plan["ptap"])
+        d.place(cell, d.pcell("ntap1", w=width, l="1u"), left - 0.5, plan["ntap"])
+        d.box(cell, "tgo", left - 0.62, plan["nmos"] - 0.52, right + 0.62, plan["pmos_top"] + 0.62)
+        d.box(cell, "nwell", left - 0.74, p_low - 0.62, right + 0.74, plan["ntap"] + 1.24)
+        d.box(cell, "psd", left - 0.18, p_low - 0.40, right + 0.18, plan["pmos_top"] + 0.40)
+
+
+# ----------------------------------------------------------------------------
+# Supplies
+# ----------------------------------------------------------------------------
+def rail(d, cell, y_tap, x_tap, x_bar, bar, low, high):
+    """A tap's Metal2 rail from low to high in y, tied along the tap and to a bar."""
+    x1, x2 = x_tap
+    count = int((x2 - x1 - 1.0) / 2.0) + 1
+    for k in range(count):
+        d.via(cell, x1 + 0.5 + k * 2.0, y_tap + 0.5, "m1", "m2", columns=2)
+    left, right = min(x1, x_bar[0]), max(x2, x_bar[1])
+    d.box(cell, "m2", left, low, right, high)
+    columns = int((bar - 0.4) / 0.41)
+    rows = int((high - low - 0.2) / 0.41)
+    d.via(cell, (x_bar[0] + x_bar[1]) / 2, (low + high) / 2, "m2", "m3",
+          columns=columns, rows=rows)
+
+
+# ----------------------------------------------------------------------------
+# Cell
+# ----------------------------------------------------------------------------
+def draw_clkgen(drawing):
+    d = drawing
+    cell = d.layout.create_cell("pirsh_clkgen")
+
+    # ------------------------------------------------------------------------
+    # Logic band
+    # ------------------------------------------------------------------------
+    logic = Band(d, cell, LOGIC, LOGIC_TRACKS)
+    x = CLK_LEFT
+    for spec in LOGIC_COLUMNS:
+        right = logic.column(spec, x)
+        logic.columns.append((x, right))
+        x = right + CLK_GAP
+    logic_right = logic.columns[-1][1]
+    p_low = LOGIC["pmos_top"] - 10.0
+    logic.wells(CLK_LEFT, logic_right, p_low)
+
+    # RC delay of the falling edge of phi1
+    res_x = logic_right + 2.5
+    d.place(cell, d.pcell("rppd", w="0.5u", l=f"{RES_LENGTH:.1f}u", b="0"), res_x, RES_Y,
+            rotate=270)
+    pad_y = RES_Y - 0.25
+    for x_pad, net in ((res_x - 0.28, "late1"), (res_x + RES_LENGTH + 0.28, "lateslow")):
+        y_track = logic.track(net)
+        d.box(cell, "m1", x_pad - 0.15, pad_y - 0.23, x_pad + 0.15, y_track + 0.1)
+        d.via(cell, x_pad, y_track, "m1", "m2")
+        logic.reach(net, x_pad)
+
+    cap_x = res_x
+    d.place(cell, d.pcell("cmim", w=f"{CAP_SIDE:.0f}u", l=f"{CAP_SIDE:.0f}u"), cap_x, CAP_Y)
+    plate_x = cap_x + 4.0
+    y_plate = logic.track("lateslow")
+    d.via(cell, plate_x, y_plate, "m2", "topm1")
+    d.box(cell, "topm1", plate_x - 0.82, y_plate - 0.82, plate_x + 0.82, CAP_Y + 1.5)
+    logic.reach("lateslow", plate_x)
+    width = cap_x + CAP_SIDE + 1.6 + CLK_BAR
+
+    # ------------------------------------------------------------------------
+    # Driver band, phi1 and phi1b at the centre
+    # ------------------------------------------------------------------------
+    centre = round(width / 2, 2)
+    drive = Band(d, cell, DRIVE, DRIVE_TRACKS)
+    placed = []
+    x = centre - CLK_SPLIT
+    for k, spec in enumerate(DRIVE_LEFT):
+        (_, n_length, n_fingers), (_, p_length, p_fingers) = spec[2], spec[3]
+        left = x - max(span(n_fingers, n_length), span(p_fingers, p_length))
+        x_line = centre - CLK_SPLIT - LINE["phi1"] / 2 if k == 0 else None
+        right = drive.column(spec, left, x_line)
+        placed.append((left, right))
+        x = left - CLK_GAP
+    x = centre + CLK_SPLIT
+    for k, spec in enumerate(DRIVE_RIGHT):
+        x_line = centre + CLK_SPLIT + LINE["phi1b"] / 2 if k == 0 else None
+        right = drive.column(spec, x, x_line)
+        placed.append((x, right))
+        x = right + CLK_GAP
+    drive.columns = sorted(placed)
+    drive_left, drive_right = drive.columns[0][0], drive.columns[-1][1]
+    drive.wells(drive_left, drive_right, DRIVE["pmos_top"] - 15.0)
+
+    # ------------------------------------------------------------------------
+    # Inter-band nets
+    # ------------------------------------------------------------------------
+    bands = {"logic": logic, "drive": drive}
+    for net, (source, gap, row) in CLK_CROSSINGS.items():
+        origin = bands[source]
+        target = drive if source == "logic" else logic
+        x_from, y_from = origin.outputs[net]
+        if gap is None:
+            gap = min(range(1, len(target.columns)), key=lambda k: abs(target.gap(k) - x_from))
+        x_to = target.gap(gap)
+        y_jog = CLK_JOGS[row]
+        y_to = target.track(net)
+        if source == "logic":
+            d.box(cell, "m3", x_from - 0.15, y_from, x_from + 0.15, y_jog + 0.15)
+        else:
+            d.box(cell, "m3", x_from - 0.15, y_jog - 0.15, x_from + 0.15, y_from)
+        d.via(cell, x_from, y_jog, "m3", "m4")
+        d.via(cell, x_to, y_jog, "m3", "m4")
+        d.hwire(cell, "m4", y_jog, x_from, x_to)
+        d.vwire(cell, "m3", x_to, y_jog, y_to)
+        d.via(cell, x_to, y_to, "m2", "m3")
+        target.reach(net, x_to)
+
+    # clk from the bottom edge
+    clk_x = logic.gap(4)
+    d.box(cell, "m3", clk_x - 0.5, 0.0, clk_x + 0.5, CLK_PIN)
+    d.vwire(cell, "m3", clk_x, CLK_PIN, logic.track("clk"))
+    d.via(cell, clk_x, logic.track("clk"), "m2", "m3")
+    logic.reach("clk", clk_x)
+
+    logic.tracks()
+    drive.tracks()
+
+    # ------------------------------------------------------------------------
+    # Supplies
+    # ------------------------------------------------------------------------
+    vdd_bar = (0.0, CLK_BAR)
+    vss_bar = (width - CLK_BAR, width)
+    top = DRIVE["ntap"] + 2.3
+    for x1, x2 in (vdd_bar, vss_bar):
+        d.box(cell, "m3", x1, 0.0, x2, top)
+    logic_taps = (CLK_LEFT - 0.5, logic_right + 0.5)
+    drive_taps = (drive_left - 0.5, drive_right + 0.5)
+    rail(d, cell, LOGIC["ptap"], logic_taps, vss_bar, CLK_BAR,
+         LOGIC["ptap"] - 0.4, LOGIC["ptap"] + 1.3)
+    rail(d, cell, LOGIC["ntap"], logic_taps, vdd_bar, CLK_BAR,
+         LOGIC["ntap"] - 0.3, LOGIC["ntap"] + 1.2)
+    rail(d, cell, DRIVE["ptap"], drive_taps, vss_bar, CLK_BAR,
+         DRIVE["ptap"] - 0.5, DRIVE["ptap"] + 1.2)
+    rail(d, cell, DRIVE["ntap"], drive_taps, vdd_bar, CLK_BAR,
+         DRIVE["ntap"] - 0.3, top)
+
+    # capacitor bottom plate onto the vss bar
+    d.box(cell, "m5", cap_x + CAP_SIDE, CAP_Y + 2.0, vss_bar[1], CAP_Y + 14.0)
+    d.via(cell, (vss_bar[0] + vss_bar[1]) / 2, CAP_Y + 8.0, "m3", "m5", columns=8, rows=8)
+
+    # ------------------------------------------------------------------------
+    # Pins and boundary
+    # ------------------------------------------------------------------------
+    d.box(cell, "boundary", 0.0, 0.0, width, CLK_HEIGHT)
+    d.pin(cell, "m3", "vdd", vdd_bar[0], 0.0, vdd_bar[1], CLK_PIN)
+    d.pin(cell, "m3", "vss", vss_bar[0], 0.0, vss_bar[1], CLK_PIN)
+    d.pin(cell, "m3", "clk", clk_x - 0.5, 0.0, clk_x + 0.5, CLK_PIN)
+    for net, (x_line, _) in drive.outputs.items():
+        if net in LINE:
+            half = LINE[net] / 2
+            d.pin(cell, "m3", net, x_line - half, CLK_HEIGHT - CLK_PIN, x_line + half, CLK_HEIGHT)
+    return cell
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: $PYTHON_EXE layout/pirsh_clkgen.py GDS")
+    drawing = Drawing()
+    clkgen = draw_clkgen(drawing)
+    write(drawing, clkgen, sys.argv[1])
