@@ -2,6 +2,7 @@
 # pirsh_clkgen.py   drawn non-overlapping clock generator
 # ============================================================================
 
+import math
 import sys
 
 from drawing import Drawing, Mos, write
@@ -16,19 +17,22 @@ from drawing import Drawing, Mos, write
 # Inter-band nets rise on Metal3 in the gaps between columns and jog on
 # Metal4 between the bands.
 
-CLK_BAR       = 5.0         # vdd bar on the left edge, vss bar on the right
-CLK_GAP       = 1.4         # between columns
-CLK_PIN       = 2.0         # pin height on both edges
-CLK_HEIGHT    = 65.0
+CLK_BAR         = 5.0       # vdd bar on the left edge, vss bar on the right
+CLK_GAP         = 1.4       # between columns
+CLK_PIN         = 2.0       # pin height on both edges
+CLK_HEIGHT      = 65.0
+CLK_LEFT        = 7.4       # first logic column, after the phi2b drop
+CLK_JOGS        = (24.6, 25.2, 25.8, 26.4, 27.0)      # Metal4 rows between the bands
 
-LOGIC = {
-    "ptap":     3.0,        # active bottoms of the taps and NMOS, top of PMOS
+# active bottoms of the taps and the NMOS row, top of the PMOS row
+CLK_LOGIC = {
+    "ptap":     3.0,
     "nmos":     4.8,
     "pmos_top": 24.4,
     "ntap":     25.3,
     "tracks":   (10.0, 10.8, 11.6, 12.4, 13.2),
 }
-DRIVE = {
+CLK_DRIVE = {
     "ptap":     27.4,
     "nmos":     29.2,
     "pmos_top": 59.7,
@@ -36,26 +40,23 @@ DRIVE = {
     "tracks":   (40.4, 41.2, 42.0, 42.8, 43.6),
 }
 
-CLK_JOGS      = (24.9, 25.7, 26.5, 27.3, 28.1)     # Metal4 rows between the bands
-CLK_LEFT      = 7.4         # first logic column, after the phi2b drop
-
 # Phase lines rise from the NMOS drain bars to the top edge. The widths follow
 # the loads, about 3.6 pF on phi1b and 1.7 pF on phi1, for their 1 ns edges.
-LINE = {
-    "phi1":   2.0,
-    "phi1b":  4.0,
-    "phi2":   1.0,
-    "phi2b":  1.5,
-    "phi1e":  1.0,
-    "phi1eb": 1.0,
+CLK_LINES = {
+    "phi1":     2.0,
+    "phi1b":    4.0,
+    "phi2":     1.0,
+    "phi2b":    1.5,
+    "phi1e":    1.0,
+    "phi1eb":   1.0,
 }
-CLK_SPLIT     = 0.3         # phi1 and phi1b lines, each this far off the centre
+CLK_SPLIT       = 0.3       # phi1 and phi1b lines, each this far off the centre
 
 # delay capacitor and resistor, at the right end of the logic band
-CAP_SIDE      = 16.0
-CAP_Y         = 14.0
-RES_LENGTH    = 13.0
-RES_Y         = 7.05        # upper edge of the rotated bar
+CLK_CAP_SIDE    = 16.0
+CLK_CAP_Y       = 14.0
+CLK_RES_LENGTH  = 13.0
+CLK_RES_Y       = 7.05      # upper edge of the rotated bar
 
 # ----------------------------------------------------------------------------
 # Columns, left to right
@@ -65,7 +66,7 @@ RES_Y         = 7.05        # upper edge of the rotated bar
 # output. A NOR's a input takes the upper track so that its gate risers
 # clear those of b.
 
-LOGIC_COLUMNS = [
+CLK_LOGIC_COLUMNS = [
     ("Xg1",  "inv", (1.0, 2.8, 1), (2.5, 2.8, 1), "phi2b", "holdfb1"),
     ("Xg2",  "inv", (1.0, 2.8, 1), (2.5, 2.8, 1), "holdfb1", "holdfb2"),
     ("Xg3",  "inv", (1.0, 2.8, 1), (2.5, 2.8, 1), "holdfb2", "holdfb"),
@@ -83,7 +84,7 @@ LOGIC_COLUMNS = [
 ]
 
 # Drivers from the centre outwards; the left list runs right to left.
-DRIVE_LEFT = [
+CLK_DRIVE_LEFT = [
     ("Xs3",  "inv", (6.0, 0.45, 4), (10.0, 0.4, 6), "sample2", "phi1"),
     ("Xs2",  "inv", (6.0, 0.45, 1), (7.5, 0.4, 2), "sample1", "sample2"),
     ("Xs1",  "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "samplen", "sample1"),
@@ -94,7 +95,7 @@ DRIVE_LEFT = [
     ("Xh4",  "inv", (6.0, 0.45, 1), (7.5, 0.4, 2), "holdb1", "holdb2"),
     ("Xh3",  "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "hold", "holdb1"),
 ]
-DRIVE_RIGHT = [
+CLK_DRIVE_RIGHT = [
     ("Xs5",  "inv", (8.0, 0.45, 8), (10.0, 0.4, 16), "sampleb1", "phi1b"),
     ("Xs4",  "inv", (6.0, 0.45, 1), (15.0, 0.4, 1), "samplen", "sampleb1"),
     ("Xe1",  "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "early", "earlyn"),
@@ -104,19 +105,19 @@ DRIVE_RIGHT = [
 ]
 
 # channel track of each net, 0 the lowest
-LOGIC_TRACKS = {
+CLK_LOGIC_TRACKS = {
     "phi2b": 0, "holdfb1": 1, "holdfb2": 0, "holdfb": 1, "clkn": 2, "clk": 0,
     "clkp": 1, "clkd1": 0, "clkd": 1, "samplefb": 0, "samplefb1": 1, "phi1": 0,
     "early": 4, "late": 2, "lateslow": 3, "late1": 1,
 }
-DRIVE_TRACKS = {
+CLK_DRIVE_TRACKS = {
     "hold": 4, "early": 3, "samplen": 2,
     "holdb1": 0, "holdb2": 1, "earlyb1": 0, "earlyb2": 1, "sample1": 0, "sample2": 1,
     "sampleb1": 0, "earlyn": 0, "holdn": 1,
 }
 
-# Inter-band nets: source band, gap index in the other band (gap k lies left
-# of column k), Metal4 jog row.
+# Inter-band nets: source band, gap in the other band (gap k lies left of
+# column k, None takes the gap nearest the source), Metal4 jog row.
 CLK_CROSSINGS = {
     "phi2b":   ("drive", 0, 0),
     "early":   ("logic", None, 1),
@@ -126,14 +127,14 @@ CLK_CROSSINGS = {
 }
 
 
-def span(fingers, length):
+def clk_span(fingers, length):
     return fingers * (length + Mos.SD) + 0.30
 
 
 # ----------------------------------------------------------------------------
-# Band
+# Bands
 # ----------------------------------------------------------------------------
-class Band:
+class ClkBand:
     """One band of columns with its taps, wells and channel tracks."""
 
     def __init__(self, drawing, cell, plan, tracks):
@@ -144,6 +145,7 @@ class Band:
         self.columns = []       # (left, right) of each column
         self.lines = []         # Metal3 output lines (x, width)
         self.outputs = {}       # output net: (x, y of the NMOS bar)
+        self.p_low = plan["pmos_top"]
 
     def track(self, net):
         return self.plan["tracks"][self.track_of[net]]
@@ -208,10 +210,10 @@ class Band:
         self.sources(pmos, pmos.stripes[0::2])
 
         drains = pmos.stripes[1::2]
-        x_out = drains[len(drains) // 2] if net_out in LINE else drains[0]
+        x_out = drains[len(drains) // 2] if net_out in CLK_LINES else drains[0]
         if x_line is not None:
             x_out = x_line
-        width = LINE.get(net_out, 0.3)
+        width = CLK_LINES.get(net_out, 0.3)
         self.output(nmos, nmos.stripes[1::2], pmos, drains, x_out, width, net_out)
 
         xs = [self.gate(nmos, 0, net_in), self.gate(pmos, 0, net_in)]
@@ -243,11 +245,12 @@ class Band:
         return max(nmos.right, pmos.right)
 
     def output(self, nmos, n_drains, pmos, p_drains, x_out, width, net):
+        self.p_low = min(self.p_low, pmos.y)
         y_n = nmos.y + min(nmos.finger / 2, 3.0)
         y_p = pmos.y + pmos.finger / 2
         self.bar(nmos, n_drains, y_n, x_out, width)
         self.bar(pmos, p_drains, y_p, x_out, width)
-        top = CLK_HEIGHT if net in LINE else y_p + 0.3
+        top = CLK_HEIGHT if net in CLK_LINES else y_p + 0.3
         self.d.box(self.cell, "m3", x_out - width / 2, y_n - 0.3, x_out + width / 2, top)
         self.lines.append((x_out, width))
         self.outputs[net] = (x_out, y_n)
@@ -272,9 +275,10 @@ class Band:
             used.setdefault(y, []).append((net, (low, high)))
             self.d.box(self.cell, "m2", low - 0.15, y - 0.15, high + 0.15, y + 0.15)
 
-    def wells(self, left, right, p_low):
+    def wells(self, left, right):
         """Taps, ThickGateOx, NWell and pSD over the band's columns."""
         d, cell, plan = self.d, self.cell, self.plan
+        p_low = self.p_low
         width = f"{right - left + 1.0:.3f}u"
         d.place(cell, d.pcell("ptap1", w=width, l="1u"), left - 0.5, plan["ptap"])
         d.place(cell, d.pcell("ntap1", w=width, l="1u"), left - 0.5, plan["ntap"])
@@ -286,7 +290,7 @@ class Band:
 # ----------------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------------
-def rail(d, cell, y_tap, x_tap, x_bar, bar, low, high):
+def clk_rail(d, cell, y_tap, x_tap, x_bar, bar, low, high):
     """A tap's Metal2 rail from low to high in y, tied along the tap and to a bar."""
     x1, x2 = x_tap
     count = int((x2 - x1 - 1.0) / 2.0) + 1
@@ -294,10 +298,24 @@ def rail(d, cell, y_tap, x_tap, x_bar, bar, low, high):
         d.via(cell, x1 + 0.5 + k * 2.0, y_tap + 0.5, "m1", "m2", columns=2)
     left, right = min(x1, x_bar[0]), max(x2, x_bar[1])
     d.box(cell, "m2", left, low, right, high)
-    columns = int((bar - 0.4) / 0.41)
+    columns = int((bar - 1.0) / 0.41)
     rows = int((high - low - 0.2) / 0.41)
     d.via(cell, (x_bar[0] + x_bar[1]) / 2, (low + high) / 2, "m2", "m3",
           columns=columns, rows=rows)
+
+
+def clk_overlay(d, cell, x_rail, x_bar, bar, low, high, blocked):
+    """Metal5 over a driver tap's rail, stacked down to it clear of Metal3 lines."""
+    y = (low + high) / 2
+    left, right = min(x_rail[0], x_bar[0]), max(x_rail[1], x_bar[1])
+    d.box(cell, "m5", left, low, right, high)
+    x = x_rail[0] + 1.0
+    while x < x_rail[1] - 0.5:
+        if all(abs(x - x_line) > half + 0.8 for x_line, half in blocked):
+            d.via(cell, x, y, "m2", "m5", columns=2, rows=2)
+        x += 3.0
+    d.via(cell, (x_bar[0] + x_bar[1]) / 2, y, "m3", "m5", columns=int((bar - 1.0) / 0.41),
+          rows=int((high - low - 0.2) / 0.41))
 
 
 # ----------------------------------------------------------------------------
@@ -310,64 +328,65 @@ def draw_clkgen(drawing):
     # ------------------------------------------------------------------------
     # Logic band
     # ------------------------------------------------------------------------
-    logic = Band(d, cell, LOGIC, LOGIC_TRACKS)
+    logic = ClkBand(d, cell, CLK_LOGIC, CLK_LOGIC_TRACKS)
     x = CLK_LEFT
-    for spec in LOGIC_COLUMNS:
+    for spec in CLK_LOGIC_COLUMNS:
         right = logic.column(spec, x)
         logic.columns.append((x, right))
         x = right + CLK_GAP
     logic_right = logic.columns[-1][1]
-    p_low = LOGIC["pmos_top"] - 10.0
-    logic.wells(CLK_LEFT, logic_right, p_low)
+    logic.wells(CLK_LEFT, logic_right)
 
     # RC delay of the falling edge of phi1
     res_x = logic_right + 2.5
-    d.place(cell, d.pcell("rppd", w="0.5u", l=f"{RES_LENGTH:.1f}u", b="0"), res_x, RES_Y,
-            rotate=270)
-    pad_y = RES_Y - 0.25
-    for x_pad, net in ((res_x - 0.28, "late1"), (res_x + RES_LENGTH + 0.28, "lateslow")):
+    resistor = d.pcell("rppd", w="0.5u", l=f"{CLK_RES_LENGTH:.1f}u", b="0")
+    d.place(cell, resistor, res_x, CLK_RES_Y, rotate=270)
+    pad_y = CLK_RES_Y - 0.25
+    for x_pad, net in ((res_x - 0.28, "late1"), (res_x + CLK_RES_LENGTH + 0.28, "lateslow")):
         y_track = logic.track(net)
         d.box(cell, "m1", x_pad - 0.15, pad_y - 0.23, x_pad + 0.15, y_track + 0.1)
         d.via(cell, x_pad, y_track, "m1", "m2")
         logic.reach(net, x_pad)
 
     cap_x = res_x
-    d.place(cell, d.pcell("cmim", w=f"{CAP_SIDE:.0f}u", l=f"{CAP_SIDE:.0f}u"), cap_x, CAP_Y)
+    capacitor = d.pcell("cmim", w=f"{CLK_CAP_SIDE:.0f}u", l=f"{CLK_CAP_SIDE:.0f}u")
+    d.place(cell, capacitor, cap_x, CLK_CAP_Y)
     plate_x = cap_x + 4.0
     y_plate = logic.track("lateslow")
     d.via(cell, plate_x, y_plate, "m2", "topm1")
-    d.box(cell, "topm1", plate_x - 0.82, y_plate - 0.82, plate_x + 0.82, CAP_Y + 1.5)
+    d.box(cell, "topm1", plate_x - 0.82, y_plate - 0.82, plate_x + 0.82, CLK_CAP_Y + 1.5)
     logic.reach("lateslow", plate_x)
-    width = cap_x + CAP_SIDE + 1.6 + CLK_BAR
+    width = math.ceil((cap_x + CLK_CAP_SIDE + 1.6 + CLK_BAR) * 10) / 10
 
     # ------------------------------------------------------------------------
     # Driver band, phi1 and phi1b at the centre
     # ------------------------------------------------------------------------
     centre = round(width / 2, 2)
-    drive = Band(d, cell, DRIVE, DRIVE_TRACKS)
+    drive = ClkBand(d, cell, CLK_DRIVE, CLK_DRIVE_TRACKS)
     placed = []
     x = centre - CLK_SPLIT
-    for k, spec in enumerate(DRIVE_LEFT):
+    for k, spec in enumerate(CLK_DRIVE_LEFT):
         (_, n_length, n_fingers), (_, p_length, p_fingers) = spec[2], spec[3]
-        left = x - max(span(n_fingers, n_length), span(p_fingers, p_length))
-        x_line = centre - CLK_SPLIT - LINE["phi1"] / 2 if k == 0 else None
+        left = x - max(clk_span(n_fingers, n_length), clk_span(p_fingers, p_length))
+        x_line = centre - CLK_SPLIT - CLK_LINES["phi1"] / 2 if k == 0 else None
         right = drive.column(spec, left, x_line)
         placed.append((left, right))
         x = left - CLK_GAP
     x = centre + CLK_SPLIT
-    for k, spec in enumerate(DRIVE_RIGHT):
-        x_line = centre + CLK_SPLIT + LINE["phi1b"] / 2 if k == 0 else None
+    for k, spec in enumerate(CLK_DRIVE_RIGHT):
+        x_line = centre + CLK_SPLIT + CLK_LINES["phi1b"] / 2 if k == 0 else None
         right = drive.column(spec, x, x_line)
         placed.append((x, right))
         x = right + CLK_GAP
     drive.columns = sorted(placed)
     drive_left, drive_right = drive.columns[0][0], drive.columns[-1][1]
-    drive.wells(drive_left, drive_right, DRIVE["pmos_top"] - 15.0)
+    drive.wells(drive_left, drive_right)
 
     # ------------------------------------------------------------------------
     # Inter-band nets
     # ------------------------------------------------------------------------
     bands = {"logic": logic, "drive": drive}
+    risers = []
     for net, (source, gap, row) in CLK_CROSSINGS.items():
         origin = bands[source]
         target = drive if source == "logic" else logic
@@ -387,6 +406,7 @@ def draw_clkgen(drawing):
         d.vwire(cell, "m3", x_to, y_jog, y_to)
         d.via(cell, x_to, y_to, "m2", "m3")
         target.reach(net, x_to)
+        risers.append((x_to if source == "logic" else x_from, 0.15))
 
     # clk from the bottom edge
     clk_x = logic.gap(4)
@@ -403,23 +423,30 @@ def draw_clkgen(drawing):
     # ------------------------------------------------------------------------
     vdd_bar = (0.0, CLK_BAR)
     vss_bar = (width - CLK_BAR, width)
-    top = DRIVE["ntap"] + 2.3
+    top = CLK_DRIVE["ntap"] + 2.3
     for x1, x2 in (vdd_bar, vss_bar):
         d.box(cell, "m3", x1, 0.0, x2, top)
     logic_taps = (CLK_LEFT - 0.5, logic_right + 0.5)
     drive_taps = (drive_left - 0.5, drive_right + 0.5)
-    rail(d, cell, LOGIC["ptap"], logic_taps, vss_bar, CLK_BAR,
-         LOGIC["ptap"] - 0.4, LOGIC["ptap"] + 1.3)
-    rail(d, cell, LOGIC["ntap"], logic_taps, vdd_bar, CLK_BAR,
-         LOGIC["ntap"] - 0.3, LOGIC["ntap"] + 1.2)
-    rail(d, cell, DRIVE["ptap"], drive_taps, vss_bar, CLK_BAR,
-         DRIVE["ptap"] - 0.5, DRIVE["ptap"] + 1.2)
-    rail(d, cell, DRIVE["ntap"], drive_taps, vdd_bar, CLK_BAR,
-         DRIVE["ntap"] - 0.3, top)
+    clk_rail(d, cell, CLK_LOGIC["ptap"], logic_taps, vss_bar, CLK_BAR,
+             CLK_LOGIC["ptap"] - 0.4, CLK_LOGIC["ptap"] + 1.3)
+    clk_rail(d, cell, CLK_LOGIC["ntap"], logic_taps, vdd_bar, CLK_BAR,
+             CLK_LOGIC["ntap"] - 0.3, CLK_LOGIC["ntap"] + 1.2)
+    clk_rail(d, cell, CLK_DRIVE["ptap"], drive_taps, vss_bar, CLK_BAR,
+             CLK_DRIVE["ptap"] - 0.5, CLK_DRIVE["ptap"] + 1.2)
+    clk_rail(d, cell, CLK_DRIVE["ntap"], drive_taps, vdd_bar, CLK_BAR,
+             CLK_DRIVE["ntap"] - 0.3, top)
+
+    # driver supplies again on Metal5, for the peak currents of the phase edges
+    lines = [(x_line, size / 2) for x_line, size in drive.lines if size > 0.3]
+    clk_overlay(d, cell, drive_taps, vss_bar, CLK_BAR,
+                CLK_DRIVE["ptap"] - 0.1, CLK_DRIVE["ptap"] + 1.5, risers)
+    clk_overlay(d, cell, drive_taps, vdd_bar, CLK_BAR,
+                CLK_DRIVE["ntap"] - 0.2, top - 0.1, lines)
 
     # capacitor bottom plate onto the vss bar
-    d.box(cell, "m5", cap_x + CAP_SIDE, CAP_Y + 2.0, vss_bar[1], CAP_Y + 14.0)
-    d.via(cell, (vss_bar[0] + vss_bar[1]) / 2, CAP_Y + 8.0, "m3", "m5", columns=8, rows=8)
+    d.box(cell, "m5", cap_x + CLK_CAP_SIDE, CLK_CAP_Y + 2.0, vss_bar[1], CLK_CAP_Y + 14.0)
+    d.via(cell, (vss_bar[0] + vss_bar[1]) / 2, CLK_CAP_Y + 8.0, "m3", "m5", columns=8, rows=8)
 
     # ------------------------------------------------------------------------
     # Pins and boundary
@@ -429,8 +456,8 @@ def draw_clkgen(drawing):
     d.pin(cell, "m3", "vss", vss_bar[0], 0.0, vss_bar[1], CLK_PIN)
     d.pin(cell, "m3", "clk", clk_x - 0.5, 0.0, clk_x + 0.5, CLK_PIN)
     for net, (x_line, _) in drive.outputs.items():
-        if net in LINE:
-            half = LINE[net] / 2
+        if net in CLK_LINES:
+            half = CLK_LINES[net] / 2
             d.pin(cell, "m3", net, x_line - half, CLK_HEIGHT - CLK_PIN, x_line + half, CLK_HEIGHT)
     return cell
 
