@@ -46,29 +46,37 @@ startup-slow:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# drawn core, from its KLayout script in the kit's Python ($PYTHON_EXE)
-GDS := build/gds/pirsh_core.gds
+# drawn cells, each from its KLayout script in the kit's Python ($PYTHON_EXE)
+CELLS  := pirsh_core pirsh_sampler pirsh_clkgen pirsh_bias
+GDS    := $(CELLS:%=build/gds/%.gds)
+MERGED := $(CELLS:%=build/merged/%.spice)
 gds: $(GDS)
-CORE_LAYOUT := layout/drawing.py layout/pirsh_ota.py layout/pirsh_trim.py layout/pirsh_cmfb.py \
-               layout/pirsh_corebias.py layout/pirsh_core.py
-$(GDS): $(CORE_LAYOUT)
+build/gds/pirsh_core.gds: layout/pirsh_ota.py layout/pirsh_trim.py layout/pirsh_cmfb.py \
+                          layout/pirsh_corebias.py
+build/gds/%.gds: layout/%.py layout/drawing.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: the layout needs the kit's KLayout Python"; exit 1; }
 	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/pirsh_core.py $@
+	$(PYTHON_EXE) layout/$*.py $@
 
-# Magic's netlist of the core, its parallel fingers merged for the benches
-MERGED := build/merged/pirsh_core.spice
-extracted: $(MERGED)
-$(MERGED): $(GDS) circuit/pirsh_core.sp pirsh/extracted.py
-	$(SIGNOFF) extract -D merged= signoff/pirsh_core.toml pirsh_core
+# Magic's netlist of each cell, its parallel fingers merged for the benches
+build/merged/%.spice: build/gds/%.gds circuit/%.sp pirsh/extracted.py
+	$(SIGNOFF) extract -D merged= signoff/$*.toml $*
 	mkdir -p $(dir $@)
-	$(PYTHON) -m pirsh.extracted build/extracted/pirsh_core.spice $@
+	$(PYTHON) -m pirsh.extracted build/extracted/$*.spice $@
 
-# committed picture of the drawn core
+# junctions of the sampler's switched wells, which the extraction leaves out
+WELLS := build/merged/pirsh_sampler_wells.inc
+$(WELLS): build/gds/pirsh_sampler.gds pirsh/wells.py
+	mkdir -p $(dir $@)
+	$(PYTHON) -m pirsh.wells build/gds/pirsh_sampler_wells.json $@
+
+extracted: $(MERGED) $(WELLS)
+
+# committed pictures of the drawn cells
 plot: $(GDS)
-	$(PYTHON_EXE) layout/plot.py $(GDS) doc/pirsh_core.png 900
+	for cell in $(CELLS); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$$cell.png 900 || exit 1; done
 
-signoff: $(MERGED)
+signoff: extracted
 	@for config in $(CONFIGS); do \
 		echo "== $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
