@@ -35,11 +35,6 @@ XMwp   well  earlyb  a     vdd   sg13_hv_pmos  w=16u   l=0.4u   ng=2
 XMwh   well  early   vdd   vdd   sg13_hv_pmos  w=8u    l=0.4u
 XMwc   well  on      vdd   vdd   sg13_hv_pmos  w=24u   l=0.4u   ng=3
 
-* well to substrate junction, estimated until drawn
-* About 900 um2 of well with the dummy, taken as 200 fF at zero bias. The
-* kit's n+ diode of the same zero-bias capacitance stands in for the well
-* diode.
-XDwell vss   well  dantenna  w=15u  l=15u
 .ends pirsh_tg
 
 * ----------------------------------------------------------------------------
@@ -91,25 +86,5 @@ XMfn1   platep phi2     outp    vss  sg13_hv_nmos  w=40u   l=0.45u  ng=4
 XMfp1   platep phi2b    outp    vdd  sg13_hv_pmos  w=160u  l=0.4u   ng=16
 XMfn2   platen phi2     outn    vss  sg13_hv_nmos  w=40u   l=0.45u  ng=4
 XMfp2   platen phi2b    outn    vdd  sg13_hv_pmos  w=160u  l=0.4u   ng=16
-
-* wire loads, removed once drawn
-* The cmim bottom plate is taken at 3 % of 4 pF to substrate.
-XCwbp   bottomp vss  cparasitic  c=120f
-XCwbn   bottomn vss  cparasitic  c=120f
-XCwpp   platep  vss  cparasitic  c=120f
-XCwpn   platen  vss  cparasitic  c=120f
-XCwsp   sump    vss  cparasitic  c=20f
-XCwsn   sumn    vss  cparasitic  c=20f
-XCwip   inp     vss  cparasitic  c=40f
-XCwin   inn     vss  cparasitic  c=40f
-XCwop   outp    vss  cparasitic  c=30f
-XCwon   outn    vss  cparasitic  c=30f
-XCwvc   vcm     vss  cparasitic  c=40f
-XCw1    phi1    vss  cparasitic  c=60f
-XCw1b   phi1b   vss  cparasitic  c=60f
-XCw1e   phi1e   vss  cparasitic  c=20f
-XCw1eb  phi1eb  vss  cparasitic  c=20f
-XCw2    phi2    vss  cparasitic  c=30f
-XCw2b   phi2b   vss  cparasitic  c=30f
 
 .ends pirsh_sampler
