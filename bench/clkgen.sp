@@ -22,6 +22,14 @@ Xclk   vdd  0  clk  phi1  phi1b  phi1e  phi1eb  phi2  phi2b  pirsh_clkgen
 Xsmp   vdd  0  inp  inn  vcm  sump  sumn  outp  outn
 +      phi1  phi1b  phi1e  phi1eb  phi2  phi2b  pirsh_sampler
 
+* switched-well junctions of the drawn sampler
+* The extraction leaves out the junction of each input TG's well, so it
+* hangs here on the well nets, by their extracted names and by their
+* schematic names. The pair that does not exist is a pair of lone nodes.
+.include build/merged/pirsh_sampler_wells.inc
+Xwells  xsmp.xinp_well  xsmp.xinn_well  0  pirsh_wells
+Xwellsc xsmp.xinp.well  xsmp.xinn.well  0  pirsh_wells
+
 * loads, SAR and the switches of the core
 XCop   outp    0       cap_cmim  w=25.8u  l=25.8u  m=4
 XCon   outn    0       cap_cmim  w=25.8u  l=25.8u  m=4

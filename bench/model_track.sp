@@ -28,6 +28,14 @@ Rsn    sn      inn     100
 Xdut   vdd  0  inp  inn  mid  sump  sumn  mid  mid
 +      on   onb  on  onb  offsrc  onsrc  pirsh_sampler
 
+* switched-well junctions of the drawn sampler
+* The extraction leaves out the junction of each input TG's well, so it
+* hangs here on the well nets, by their extracted names and by their
+* schematic names. The pair that does not exist is a pair of lone nodes.
+.include build/merged/pirsh_sampler_wells.inc
+Xwells  xdut.xinp_well  xdut.xinn_well  0  pirsh_wells
+Xwellsc xdut.xinp.well  xdut.xinn.well  0  pirsh_wells
+
 * test current drawn from the positive bottom plate for the DC run
 Itest  xdut.bottomp  0  {itest}
 

@@ -9,10 +9,11 @@ pirsh differential output noise, estimate from .noise plus kT/C
 * 10 GHz, and the sampled noise is added as kT/C by the post script.
 * Sampling ends when phi1e opens the summing node, which freezes kT (Cs + Cf
 * + Cp) of charge noise on each side, and it reaches the output divided by
-* Cf. Cs and Cf are read from the sampler's capacitors at the corner. Cp is
-* the input device's gate capacitance, from a replica at the pair's
-* operating point because the extracted core renumbers its devices, plus the
-* summing node's wire load.
+* Cf. Cs and Cf are the sampler's units on the positive summing node times
+* a replica unit at the corner. Cp is the input device's gate capacitance,
+* from a replica at the pair's operating point because the extracted core
+* renumbers its devices, plus the summing node's wiring in the core and the
+* sampler.
 
 .include bench/core_open.inc
 
@@ -24,14 +25,16 @@ Ecps    cps    0      xcore.tail   0  1
 Ecpd    cpd    0      xcore.foldn  0  1
 XMcp    cpd    cpg    cps    cps  sg13_hv_pmos  w=480u  l=0.5u  ng=48
 
+* capacitor unit replica
+XCunit  unit   0      cap_cmim  w=25.8u  l=25.8u
+Vunit   unit   0      0
+
 .control
 set num_threads=1
 set width=400
 op
-let cs = @c.xsamp.xcsp.c1[capacitance]
-let cf = @c.xsamp.xcfp.c1[capacitance]
+let unit = @c.xcunit.c1[capacitance]
 let cgg = @n.xmcp.nsg13_hv_pmos[cgg]
-let cw = @c.xsamp.xcwsp.c1[capacitance]
 noise v(outp,outn) vbrp dec 20 1k 10g 1
 * The output density of every noise source is written as an ASCII raw file
 * for the datasheet plots. wrdata cannot be used because some compiled-model
@@ -44,15 +47,11 @@ setplot noise2
 print all > noise_sources.txt
 let ota_uv = onoise_total * 1e6
 let kelvin = op1.v(kelvin)
-let cs_pf = op1.cs * 1e12
-let cf_pf = op1.cf * 1e12
+let unit_pf = op1.unit * 1e12
 let cgg_pf = op1.cgg * 1e12
-let cw_pf = op1.cw * 1e12
 echo "noise_ota_uv = $&ota_uv"
 echo "kelvin = $&kelvin"
-echo "cs_pf = $&cs_pf"
-echo "cf_pf = $&cf_pf"
+echo "unit_pf = $&unit_pf"
 echo "cgg_pf = $&cgg_pf"
-echo "sampler_wire_pf = $&cw_pf"
 .endc
 .end

@@ -6,11 +6,12 @@ import math
 import os
 from pathlib import Path
 
-from pirsh.extracted import net_capacitance
+from pirsh.extracted import capacitor_units, net_capacitance
 from pirsh.noise import GROUPS, core_groups, device_powers, group_powers, read_print
 from pirsh.ramp_table import read_figures
 
 BOLTZMANN = 1.380649e-23
+UNIT_UM   = (25.8, 25.8)           # sampler capacitor unit, as the replica
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -18,19 +19,25 @@ def main():
         figures = read_figures((folder / "run.log").read_text())
     except ValueError as error:
         raise SystemExit(f"noise_post: run.log: {error}") from None
-    needed = ["noise_ota_uv", "kelvin", "cs_pf", "cf_pf", "cgg_pf", "sampler_wire_pf"]
+    needed = ["noise_ota_uv", "kelvin", "unit_pf", "cgg_pf"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise SystemExit(f"noise_post: run.log lacks {', '.join(missing)}")
     cells = (folder / "cells.spice").read_text()
 
     # sampled kT/C of each side, referred to the output
+    unit = figures["unit_pf"] * 1e-12
+    cs = unit * capacitor_units(cells, "pirsh_sampler", "sump", "bottomp", *UNIT_UM)
+    cf = unit * capacitor_units(cells, "pirsh_sampler", "sump", "platep", *UNIT_UM)
     core_wire = net_capacitance(cells, "pirsh_core", ["sump"])
-    cp = (figures["cgg_pf"] + figures["sampler_wire_pf"]) * 1e-12 + core_wire
-    cs, cf = figures["cs_pf"] * 1e-12, figures["cf_pf"] * 1e-12
+    sampler_wire = net_capacitance(cells, "pirsh_sampler", ["sump"])
+    cp = figures["cgg_pf"] * 1e-12 + core_wire + sampler_wire
     sampled = 2 * BOLTZMANN * figures["kelvin"] * (cs + cf + cp) / cf ** 2
     ota = (figures["noise_ota_uv"] * 1e-6) ** 2
+    print(f"cs_pf = {cs * 1e12:.4f}")
+    print(f"cf_pf = {cf * 1e12:.4f}")
     print(f"core_wire_ff = {core_wire * 1e15:.2f}")
+    print(f"sampler_wire_ff = {sampler_wire * 1e15:.2f}")
     print(f"cp_pf = {cp * 1e12:.4f}")
     print(f"noise_sampled_uv = {math.sqrt(sampled) * 1e6:.3f}")
     print(f"noise_uv = {math.sqrt(ota + sampled) * 1e6:.3f}")

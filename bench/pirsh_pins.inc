@@ -30,3 +30,11 @@ XClp    outp   0      cap_cmim  w=51.6u  l=51.6u
 XCln    outn   0      cap_cmim  w=51.6u  l=51.6u
 
 Xdut    vdd 0 inp inn outp outn vcm ibias clk trim5 trim4 trim3 trim2 trim1 trim0  pirsh
+
+* switched-well junctions of the drawn sampler
+* The extraction leaves out the junction of each input TG's well, so it
+* hangs here on the well nets, by their extracted names and by their
+* schematic names. The pair that does not exist is a pair of lone nodes.
+.include build/merged/pirsh_sampler_wells.inc
+Xwells  xdut.xsamp.xinp_well  xdut.xsamp.xinn_well  0  pirsh_wells
+Xwellsc xdut.xsamp.xinp.well  xdut.xsamp.xinn.well  0  pirsh_wells

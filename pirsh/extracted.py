@@ -153,6 +153,35 @@ def flat_devices(text, name):
     return devices
 
 
+def capacitor_units(text, name, first, second, width, length):
+    """Number of cap_cmim units of a subcircuit between nets first and second.
+
+    Every unit must be of the size given (um), so that the count times a
+    replica unit is the capacitance. Either plate order counts, and m
+    multiplies.
+    """
+    ends = {first.lower(), second.lower()}
+    count = 0
+    for line in subcircuit(text, name):
+        words = line.lower().split()
+        if words[0][0] != "x":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        if len(nodes) != 3 or nodes[2] != "cap_cmim" or set(nodes[:2]) != ends:
+            continue
+        values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        try:
+            size = (number(values["w"], line), number(values["l"], line))
+        except KeyError:
+            raise ValueError(f"cap_cmim without w or l: {line!r}") from None
+        if abs(size[0] - width * 1e-6) > 1e-9 or abs(size[1] - length * 1e-6) > 1e-9:
+            raise ValueError(f"cap_cmim of another size than {width} by {length} um: {line!r}")
+        count += int(values.get("m", "1"))
+    if count == 0:
+        raise ValueError(f"no cap_cmim between {first} and {second} in {name}")
+    return count
+
+
 def net_capacitance(text, name, nets):
     """Sum of the capacitors of a subcircuit with a terminal on any of nets, in F."""
     nets = {net.lower() for net in nets}

@@ -14,10 +14,8 @@ spec.loader.exec_module(noise_post)
 CASES = "tests/cases"
 LOG = """noise_ota_uv = 45.825756950
 kelvin = 300
-cs_pf = 4
-cf_pf = 4
+unit_pf = 1
 cgg_pf = 0.5
-sampler_wire_pf = 0.02
 """
 
 
@@ -26,7 +24,7 @@ def figures(capsys):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
 
 
-def folder(tmp_path, monkeypatch, log=LOG, cells=f"{CASES}/core_extracted.spice"):
+def folder(tmp_path, monkeypatch, log=LOG, cells=f"{CASES}/noise_cells.spice"):
     (tmp_path / "run.log").write_text(log)
     shutil.copy(f"{CASES}/noise_print.txt", tmp_path / "noise_sources.txt")
     shutil.copy(cells, tmp_path / "cells.spice")
@@ -37,11 +35,32 @@ def test_sampled_noise_of_known_capacitors(tmp_path, monkeypatch, capsys):
     folder(tmp_path, monkeypatch)
     noise_post.main()
     values = figures(capsys)
-    # 2 kT (4 + 4 + 0.5 + 0.02 + 0.015 pF) / (4 pF)^2 at 300 K is 66.48 uV
+    # four Cs units, four Cf units in either plate order and with m, of 1 pF
+    assert values["cs_pf"] == pytest.approx(4.0)
+    assert values["cf_pf"] == pytest.approx(4.0)
+    # 2 kT (4 + 4 + 0.5 + 0.015 + 0.025 pF) / (4 pF)^2 at 300 K is 66.49 uV
     assert values["core_wire_ff"] == pytest.approx(15.0)
-    assert values["cp_pf"] == pytest.approx(0.535)
-    assert values["noise_sampled_uv"] == pytest.approx(66.48, abs=0.02)
-    assert values["noise_uv"] == pytest.approx((66.48 ** 2 + 45.826 ** 2) ** 0.5, abs=0.02)
+    assert values["sampler_wire_ff"] == pytest.approx(25.0)
+    assert values["cp_pf"] == pytest.approx(0.540)
+    assert values["noise_sampled_uv"] == pytest.approx(66.495, abs=0.005)
+    assert values["noise_uv"] == pytest.approx((66.495 ** 2 + 45.826 ** 2) ** 0.5, abs=0.01)
+
+
+def test_double_unit_doubles_cs_and_cf(tmp_path, monkeypatch, capsys):
+    folder(tmp_path, monkeypatch, log=LOG.replace("unit_pf = 1", "unit_pf = 2"))
+    noise_post.main()
+    values = figures(capsys)
+    assert (values["cs_pf"], values["cf_pf"]) == pytest.approx((8.0, 8.0))
+
+
+def test_sampler_without_cf_units_fails(tmp_path, monkeypatch):
+    cells = tmp_path / "cells_in.spice"
+    text = open(f"{CASES}/noise_cells.spice").read()
+    cells.write_text("\n".join(line for line in text.splitlines()
+                               if not (line.startswith("X") and "platep" in line)))
+    folder(tmp_path, monkeypatch, cells=cells)
+    with pytest.raises(ValueError, match="no cap_cmim between sump and platep"):
+        noise_post.main()
 
 
 def test_missing_figure_fails(tmp_path, monkeypatch):

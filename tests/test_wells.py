@@ -24,16 +24,16 @@ def test_no_rectangle_for_too_short_a_perimeter():
         rectangle(0.0, 100.0)
 
 
-def test_include_names_both_nets_with_the_sizes(tmp_path):
+def test_include_sizes_each_well_on_its_port(tmp_path):
     record = tmp_path / "wells.json"
     record.write_text(json.dumps({"xinp": {"area_um2": 600, "perimeter_um": 140},
                                   "xinn": {"area_um2": 900, "perimeter_um": 120}}))
-    text = include(read(record), "wells.json")
-    lines = [line for line in text.splitlines() if not line.startswith("*")]
-    assert len(lines) == 4
-    assert "XDwellpe  xdut.xsamp.xinp_well  0  ddnwpsub  w=60.000u  l=10.000u" in lines
-    assert "XDwellne  xdut.xsamp.xinn_well  0  ddnwpsub  w=30.000u  l=30.000u" in lines
-    assert any(line.startswith("XDwellps") and "xdut.xsamp.xinp.well" in line for line in lines)
+    lines = [line for line in include(read(record), "wells.json").splitlines()
+             if not line.startswith("*")]
+    assert lines == [".subckt pirsh_wells wellp welln vss",
+                     "XDp  wellp  vss  ddnwpsub  w=60.000u  l=10.000u",
+                     "XDn  welln  vss  ddnwpsub  w=30.000u  l=30.000u",
+                     ".ends pirsh_wells"]
 
 
 def test_missing_or_garbled_record_fails(tmp_path):
