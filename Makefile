@@ -12,14 +12,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: check
 
-# whole macro at the typical corner
-sim:
+# whole macro at the typical corner, on the drawn cells
+sim: extracted
 	$(SIGNOFF) sim signoff/pirsh.toml function --corner tt
 
 # one bench at one corner: make bench BENCH=thd CORNER=ss_cold
 BENCH  ?= function
 CORNER ?= tt
-bench:
+bench: extracted
 	$(SIGNOFF) sim signoff/pirsh.toml $(BENCH) --corner $(CORNER)
 
 # One 100 us supply ramp at tt, too long for CI (about 20 minutes). The bench
@@ -57,12 +57,16 @@ $(GDS): $(CORE_LAYOUT)
 	$(PYTHON_EXE) layout/pirsh_core.py $@
 
 # Magic's netlist of the core, its parallel fingers merged for the benches
+# The stb and noise benches take the core opened at its input gates.
 MERGED := build/merged/pirsh_core.spice
-extracted: $(MERGED)
+OPENED := build/merged/pirsh_core_opened.spice
+extracted: $(MERGED) $(OPENED)
 $(MERGED): $(GDS) circuit/pirsh_core.sp pirsh/extracted.py
 	$(SIGNOFF) extract -D merged= signoff/pirsh_core.toml pirsh_core
 	mkdir -p $(dir $@)
 	$(PYTHON) -m pirsh.extracted build/extracted/pirsh_core.spice $@
+$(OPENED): $(MERGED)
+	$(PYTHON) -m pirsh.extracted --open-core $< $@
 
 # committed picture of the drawn core
 plot: $(GDS)

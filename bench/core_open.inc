@@ -1,10 +1,10 @@
 * ============================================================================
-* core_open.inc   hold-phase core opened at the OTA outputs
+* core_open.inc   static hold phase around the core
 * ============================================================================
 
-* A series source sits between each core output and everything it drives,
-* the CMFB's sense inputs among them. Antiphase injection opens the
-* differential loop and in-phase injection the CM loop.
+* The including deck places the core, Xcore, with its outputs on drvp and
+* drvn and a series source Vbrp and Vbrn from each to outp and outn, which
+* the CMFB's sense inputs and everything else the core drives hang on.
 * Summing and sense nodes have no DC path in hold. The transient benches
 * show them at vcm and at the output CM, so 1 Gohm resistors set them
 * there, and make no noise. The summing nodes follow only the differential
@@ -42,16 +42,6 @@ Rt0     0      trim0  1k
 * inputs at vcm through 100 ohm
 Rinp    vcm    inp    100
 Rinn    vcm    inn    100
-
-* core, opened at its outputs
-Xcore   vdd 0 sump sumn drvp drvn outp outn vcm ib1 ib2 ib3
-+       phi1 phi1b phi2 phi2b trim5 trim4 trim3 trim2 trim1 trim0  pirsh_core
-
-* break
-Vbrp    outp   drvp   dc 0 ac 0
-Vbrn    outn   drvn   dc 0 ac 0
-Iinp    0      outp   dc 0 ac 0
-Iinn    0      outn   dc 0 ac 0
 
 * sampler in hold, SAR load
 Xsamp   vdd 0 inp inn vcm sump sumn outp outn phi1 phi1b phi1e phi1eb phi2 phi2b  pirsh_sampler

@@ -7,6 +7,12 @@ pirsh differential output noise, estimate from .noise plus kT/C
 * ngspice has no periodic noise analysis, so the figure is an estimate. The
 * OTA's noise in hold is .noise of the static hold phase from 1 kHz to
 * 10 GHz, and the sampled noise is added as kT/C by the post script.
+* The OTA is not auto-zeroed, so its flicker noise from 0.05 Hz, the lower
+* edge of the ECG band, up to 1 kHz reaches every held sample too. A
+* second .noise covers that band, and the post script keeps only the
+* devices of the core and the bias from it. The static bench's floating
+* summing nodes add a leakage noise there that rises as the frequency
+* falls, which the reset of every period removes in operation.
 * Sampling ends when phi1e opens the summing node, which freezes kT (Cs + Cf
 * + Cp) of charge noise on each side, and it reaches the output divided by
 * Cf. Cs and Cf are read from the sampler's capacitors at the corner. Cp is
@@ -15,6 +21,12 @@ pirsh differential output noise, estimate from .noise plus kT/C
 * summing node's wire load.
 
 .include bench/core_open.inc
+
+* core in hold, its outputs through the reference source of .noise
+Xcore   vdd 0 sump sumn drvp drvn outp outn vcm ib1 ib2 ib3
++       phi1 phi1b phi2 phi2b trim5 trim4 trim3 trim2 trim1 trim0  pirsh_core
+Vbrp    outp   drvp   dc 0 ac 0
+Vbrn    outn   drvn   dc 0 ac 0
 
 Btemp   kelvin 0  v=temper+273.15
 
@@ -54,5 +66,10 @@ echo "cs_pf = $&cs_pf"
 echo "cf_pf = $&cf_pf"
 echo "cgg_pf = $&cgg_pf"
 echo "sampler_wire_pf = $&cw_pf"
+
+* flicker band
+noise v(outp,outn) vbrp dec 10 0.05 1k 1
+setplot noise4
+print all > noise_sources_low.txt
 .endc
 .end

@@ -12,6 +12,17 @@ from pirsh.ramp_table import read_figures
 
 BOLTZMANN = 1.380649e-23
 
+# groups whose noise below 1 kHz is not removed by the reset of every period
+LOW_BAND_LEFT_OUT = ("sampler", "other")
+
+
+def low_band_power(values, cells):
+    """Noise power of the core's and the bias cell's devices, in V^2."""
+    devices = device_powers(values)
+    powers = group_powers(devices, GROUPS, known=core_groups(devices, cells))
+    return sum(power for name, power in powers.items() if name not in LOW_BAND_LEFT_OUT)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     try:
@@ -30,10 +41,12 @@ def main():
     cs, cf = figures["cs_pf"] * 1e-12, figures["cf_pf"] * 1e-12
     sampled = 2 * BOLTZMANN * figures["kelvin"] * (cs + cf + cp) / cf ** 2
     ota = (figures["noise_ota_uv"] * 1e-6) ** 2
+    low = low_band_power(read_print(folder / "noise_sources_low.txt"), cells)
     print(f"core_wire_ff = {core_wire * 1e15:.2f}")
     print(f"cp_pf = {cp * 1e12:.4f}")
     print(f"noise_sampled_uv = {math.sqrt(sampled) * 1e6:.3f}")
-    print(f"noise_uv = {math.sqrt(ota + sampled) * 1e6:.3f}")
+    print(f"noise_low_uv = {math.sqrt(low) * 1e6:.3f}")
+    print(f"noise_uv = {math.sqrt(ota + low + sampled) * 1e6:.3f}")
 
     # OTA noise by device group
     devices = device_powers(read_print(folder / "noise_sources.txt"))

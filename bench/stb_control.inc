@@ -12,21 +12,21 @@ let cm_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
 echo "stb_cm_error_mv = $&cm_mv"
 
 * differential, voltage then current
-alter vbrp ac = 0.5
-alter vbrn ac = -0.5
+alter vbgp ac = 0.5
+alter vbgn ac = -0.5
 ac dec 20 1 1g
-let dm_vo = v(drvp) - v(drvn)
-let dm_vl = v(outp) - v(outn)
-alter vbrp ac = 0
-alter vbrn ac = 0
-alter iinp ac = 0.5
-alter iinn ac = -0.5
+let dm_vo = v(sump) - v(sumn)
+let dm_vl = v(gatep) - v(gaten)
+alter vbgp ac = 0
+alter vbgn ac = 0
+alter igp ac = 0.5
+alter ign ac = -0.5
 ac dec 20 1 1g
-let dm_io = i(vbrp) - i(vbrn)
+let dm_io = i(vbgp) - i(vbgn)
 
 * common mode, voltage then current
-alter iinp ac = 0
-alter iinn ac = 0
+alter igp ac = 0
+alter ign ac = 0
 alter vbrp ac = 0.5
 alter vbrn ac = 0.5
 ac dec 20 1 1g

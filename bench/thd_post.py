@@ -6,7 +6,7 @@ import os
 from pathlib import Path
 
 from pirsh.records import held_record, lead_in
-from pirsh.spectrum import thd_dbc
+from pirsh.spectrum import floor_dbc, thd_dbc
 
 POINTS = 64
 TONE_BIN = 31
@@ -21,6 +21,7 @@ def main():
 
     record = held[first:first + POINTS]
     print(f"thd_dbc = {thd_dbc(record, TONE_BIN):.2f}")
+    print(f"floor_dbc = {floor_dbc(record, TONE_BIN):.2f}")
     print(f"peak_v = {max(abs(record)):.4f}")
     print(f"cm_error_mv = {abs(held_common[first]) * 1e3:.3f}")
 

@@ -170,13 +170,76 @@ def net_capacitance(text, name, nets):
     return total
 
 
+# ----------------------------------------------------------------------------
+# A subcircuit opened at its devices' gates
+# ----------------------------------------------------------------------------
+
+def open_gates(text, name, gates, opened):
+    """Subcircuit name alone, renamed opened, whose transistors take their
+    gates from new ports in place of the nets in gates.
+
+    gates maps each net to the name of its new port, which is appended to
+    the port list. Only gate terminals move: every wire, coupling capacitor
+    and channel stays on the old net, so a loop through those gates is cut
+    exactly at the devices. Each net must reach at least one gate. Returns
+    the text and the number of gates moved from each net.
+    """
+    wanted = {net.lower(): port for net, port in gates.items()}
+    moved = dict.fromkeys(wanted, 0)
+    out, inside, found = [], False, False
+    for raw in text.splitlines():
+        words = raw.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name.lower():
+            ports = {word.lower() for word in words[2:]}
+            if ports & {port.lower() for port in wanted.values()}:
+                raise ValueError(f"{name} already has a port named as a new gate port")
+            out.append(" ".join([".subckt", opened, *words[2:], *wanted.values()]))
+            inside = found = True
+        elif inside and head == ".subckt":
+            raise ValueError(f"subcircuit {name} is not closed by .ends")
+        elif inside and head == ".ends":
+            out.append(f".ends {opened}")
+            inside = False
+        elif inside:
+            if head.startswith("+"):
+                raise ValueError("continuation lines are not expected in the merged netlist")
+            parsed = transistor(raw.strip()) if head[:1] == "x" else None
+            if parsed and parsed[1][1].lower() in wanted:
+                gate = parsed[1][1].lower()
+                moved[gate] += 1
+                words[2] = wanted[gate]
+                raw = " ".join(words)
+            out.append(raw)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    if inside:
+        raise ValueError(f"subcircuit {name} is not closed by .ends")
+    idle = sorted(net for net, count in moved.items() if count == 0)
+    if idle:
+        raise ValueError(f"no gate on {', '.join(idle)} in {name}")
+    return "\n".join(out) + "\n", moved
+
+
 def main(source, target):
     text, read, written = merge_fingers(Path(source).read_text())
     Path(target).write_text(text)
     print(f"{source}: {read} transistors read, {written} written to {target}")
 
 
+def main_opened(source, target):
+    text, moved = open_gates(Path(source).read_text(), "pirsh_core",
+                             {"sump": "gatep", "sumn": "gaten"}, "pirsh_core_opened")
+    Path(target).write_text(text)
+    counts = ", ".join(f"{count} on {net}" for net, count in moved.items())
+    print(f"{source}: gates moved to new ports ({counts}), written to {target}")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: python3 -m pirsh.extracted EXTRACTED MERGED")
-    main(*sys.argv[1:])
+    if len(sys.argv) == 4 and sys.argv[1] == "--open-core":
+        main_opened(*sys.argv[2:])
+    elif len(sys.argv) == 3:
+        main(*sys.argv[1:])
+    else:
+        sys.exit("usage: python3 -m pirsh.extracted EXTRACTED MERGED\n"
+                 "       python3 -m pirsh.extracted --open-core MERGED OPENED")

@@ -4,7 +4,7 @@
 
 import pytest
 
-from pirsh.extracted import merge_fingers, transistor
+from pirsh.extracted import merge_fingers, open_gates, transistor
 
 CASE = "tests/cases/fingers_extracted.spice"
 
@@ -64,3 +64,49 @@ def test_unclosed_subcircuit_fails():
     text = open(CASE).read().replace(".ends cell\n", "")
     with pytest.raises(ValueError, match=".ends"):
         merge_fingers(text)
+
+
+# ----------------------------------------------------------------------------
+# core opened at its input gates
+# ----------------------------------------------------------------------------
+
+OPEN_CASE = """* two cells
+.subckt amp vdd vss sump sumn outp outn
+X1 outp sump tail vdd sg13_hv_pmos w=4u l=0.5u ng=1
+X2 outn sumn tail vdd sg13_hv_pmos w=4u l=0.5u ng=1
+X3 sump sump vss vss sg13_hv_nmos w=1u l=1u ng=1
+C1 outp sump 0.78f
+C2 sumn vss 10f
+.ends amp
+.subckt other a b
+X9 a sump b b sg13_hv_nmos w=1u l=1u ng=1
+.ends other
+"""
+
+
+def test_only_gates_move_to_the_new_ports():
+    text, moved = open_gates(OPEN_CASE, "amp", {"sump": "gatep", "sumn": "gaten"}, "amp_opened")
+    assert moved == {"sump": 2, "sumn": 1}
+    lines = text.splitlines()
+    assert lines[0] == ".subckt amp_opened vdd vss sump sumn outp outn gatep gaten"
+    assert lines[-1] == ".ends amp_opened"
+    found = devices(text)
+    assert found["X1"][1] == ["outp", "gatep", "tail", "vdd"]
+    assert found["X2"][1] == ["outn", "gaten", "tail", "vdd"]
+    # a drain on the net stays, the gate moves
+    assert found["X3"][1] == ["sump", "gatep", "vss", "vss"]
+    # wiring and the other cell are untouched or left out
+    assert "C1 outp sump 0.78f" in lines and "C2 sumn vss 10f" in lines
+    assert "X9" not in found
+
+
+def test_net_without_a_gate_fails():
+    with pytest.raises(ValueError, match="no gate on outp"):
+        open_gates(OPEN_CASE, "amp", {"sump": "gatep", "outp": "gateo"}, "amp_opened")
+
+
+def test_missing_or_unclosed_subcircuit_fails():
+    with pytest.raises(ValueError, match="no subcircuit"):
+        open_gates(OPEN_CASE, "core", {"sump": "gatep"}, "core_opened")
+    with pytest.raises(ValueError, match="not closed"):
+        open_gates(OPEN_CASE.replace(".ends amp\n", ""), "amp", {"sump": "gatep"}, "amp_opened")

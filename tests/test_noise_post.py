@@ -26,9 +26,12 @@ def figures(capsys):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
 
 
-def folder(tmp_path, monkeypatch, log=LOG, cells=f"{CASES}/core_extracted.spice"):
+def folder(tmp_path, monkeypatch, log=LOG, cells=f"{CASES}/core_extracted.spice",
+           low=f"{CASES}/noise_print_low.txt"):
     (tmp_path / "run.log").write_text(log)
     shutil.copy(f"{CASES}/noise_print.txt", tmp_path / "noise_sources.txt")
+    if low:
+        shutil.copy(low, tmp_path / "noise_sources_low.txt")
     shutil.copy(cells, tmp_path / "cells.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
 
@@ -41,7 +44,21 @@ def test_sampled_noise_of_known_capacitors(tmp_path, monkeypatch, capsys):
     assert values["core_wire_ff"] == pytest.approx(15.0)
     assert values["cp_pf"] == pytest.approx(0.535)
     assert values["noise_sampled_uv"] == pytest.approx(66.48, abs=0.02)
-    assert values["noise_uv"] == pytest.approx((66.48 ** 2 + 45.826 ** 2) ** 0.5, abs=0.02)
+    assert values["noise_uv"] == pytest.approx((66.48 ** 2 + 45.826 ** 2 + 50 ** 2) ** 0.5,
+                                               abs=0.02)
+
+
+def test_low_band_keeps_the_core_and_leaves_the_sampler_out(tmp_path, monkeypatch, capsys):
+    # input pair 30 and 40 uV (50 uV), a sampler switch 50 uV, a bench resistor 10 uV
+    folder(tmp_path, monkeypatch)
+    noise_post.main()
+    assert figures(capsys)["noise_low_uv"] == pytest.approx(50.0, abs=0.001)
+
+
+def test_missing_low_band_fails(tmp_path, monkeypatch):
+    folder(tmp_path, monkeypatch, low=None)
+    with pytest.raises(ValueError, match="noise_sources_low"):
+        noise_post.main()
 
 
 def test_missing_figure_fails(tmp_path, monkeypatch):

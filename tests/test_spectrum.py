@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from pirsh.spectrum import enob, fold_bin, sndr_db, thd_dbc
+from pirsh.spectrum import enob, floor_dbc, fold_bin, sndr_db, thd_dbc
 
 POINTS    = 64
 TONE_BIN  = 31
@@ -164,3 +164,41 @@ def test_sndr_garbled_record_raises():
         sndr_db([0.0, 1.0, float("nan")] * 4, 1)
     with pytest.raises(ValueError):
         sndr_db(np.zeros(64), 40)
+
+
+# ----------------------------------------------------------------------------
+# numerical floor
+# ----------------------------------------------------------------------------
+
+def spur(x, bin_index, level_dbc, phase=0.4):
+    """x plus a sine at bin_index, level_dbc below the AMPLITUDE tone."""
+    n = np.arange(POINTS)
+    return x + 10 ** (level_dbc / 20) * AMPLITUDE * np.sin(2 * np.pi * bin_index * n / POINTS + phase)
+
+
+def test_floor_reads_a_spur_between_the_harmonics():
+    x = spur(record(), 13, -100.0)
+    assert floor_dbc(x, TONE_BIN) == pytest.approx(-100.0, abs=0.01)
+
+
+def test_floor_ignores_the_harmonics_and_dc():
+    # HD3 folds to bin 29 and HD2 to bin 2; both are far above the spur
+    x = spur(record([(2, 1e-3), (3, 1e-3)], offset=1.5), 13, -110.0)
+    assert floor_dbc(x, TONE_BIN) == pytest.approx(-110.0, abs=0.01)
+    assert thd_dbc(x, TONE_BIN) == pytest.approx(-57.0, abs=0.05)
+
+
+def test_floor_takes_the_larger_of_two_spurs_in_either_order():
+    first = spur(spur(record(), 13, -104.0), 17, -98.0)
+    second = spur(spur(record(), 13, -98.0), 17, -104.0)
+    assert floor_dbc(first, TONE_BIN) == pytest.approx(-98.0, abs=0.01)
+    assert floor_dbc(second, TONE_BIN) == pytest.approx(-98.0, abs=0.01)
+
+
+def test_floor_of_a_garbled_record_fails():
+    x = record()
+    x[5] = np.nan
+    with pytest.raises(ValueError):
+        floor_dbc(x, TONE_BIN)
+    with pytest.raises(ValueError):
+        floor_dbc(np.zeros(POINTS), TONE_BIN)
