@@ -61,7 +61,7 @@ XCln    outn   0      cap_cmim  w=51.6u  l=51.6u
 
 Xdut    vdd 0 inp inn outp outn vcm ibias clk trim5 trim4 trim3 trim2 trim1 trim0  pirsh
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -31,7 +31,9 @@ Rinn    inns   inn    100
 * and at most -109 dBc, below the -100 dBc that the row needs. A run at
 * 1e-4 took over 15 minutes and gave -93.1 dBc at tt, against -94.9 dBc
 * here, with its bins off the harmonics at a median of -134 dBc.
-.option method=gear reltol=1e-3
+* KLU, the sparse solver, took the run at ss_cold on the extracted core from
+* 317 to 222 s, with its floor at -104.4 against -104.6 dBc.
+.option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -28,7 +28,7 @@ Rinn    vcmsrc inn    100
 {trim}
 .csparam stop={stop}
 
-.option method=gear reltol=1e-3
+.option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale
