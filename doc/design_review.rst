@@ -13,7 +13,8 @@ finding 13, and the first simulations of the whole macro added findings 14
 and 15. A review of the first circuit added findings 16 to 20, and a
 reviewer who had no part in the redesign of the OTA and CMFB, and had only
 the specification, the plan and the changed netlists, added findings 21
-and 22.
+and 22. A review of the drawn core added findings 23 to 25, and a review of
+the plan for the drawn macro and the two-input mode added findings 26 to 30.
 No limit of the specification was eased by any fix.
 
 2. Findings
@@ -243,7 +244,127 @@ the sampler and clock generator. Each case is listed below with its fix.
        operating point fails a row of its own.
      - Row cm_error_hold (bench stb), which reads the static CM error.
 
-4. Found sound
+4. Review of the drawn core
+===========================
+
+One reviewer read the netlists, the layout script, the extraction merge,
+the model header and the run folders of a clean-clone CI run of the drawn
+core, and ran three short decks: stb at tt on the extracted core from
+0.1 Hz, the same with two extracted capacitors removed, and plates at
+ss_cold with the TG wells saved. No serious fault was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The differential loop's low-frequency phase read -25 deg on the
+       extracted core. The stb bench broke the loop at the core's output
+       ports, and inside the extracted core outp couples to sump (0.78 fF)
+       and sumn (0.39 fF) ahead of the break, a path that outweighs Cf at
+       10 Hz. The phase margin was not affected.
+     - minor
+     - The stb bench opens the differential loop at the input pair's gates,
+       on a copy of the extracted core whose input devices alone take their
+       gates from new ports, so every wire stays ahead of the break. The CM
+       loop is still opened at the outputs.
+     - Row dm_loop_sign on the extracted core, -2.4 deg at tt against
+       -21.0 deg before (stb at tt, signoff sim).
+   * - 24
+     - At ff_cold the THD record had bins that hold no harmonic at -100 and
+       -102 dBc, within 2 dB of HD2, HD3 and HD5, so -92.7 dBc there was
+       mostly numerical.
+     - minor
+     - The thd bench prints the record's floor, its largest bin that holds
+       no harmonic of orders 2 to 9, at every corner. A THD is quoted as
+       the circuit's only where it lies 6 dB or more above that floor.
+     - Row thd_floor at -95 dBc or below at every corner.
+   * - 25
+     - The noise estimate began at 1 kHz, but the OTA is not auto-zeroed,
+       so its flicker noise reaches every held sample in the ECG band,
+       about 13 uV more in power sum at ff_cold and 85 C.
+     - minor
+     - The noise bench adds a second .noise from 0.05 Hz to 1 kHz and keeps
+       only the devices of the core and the bias from it. The summing-node
+       leakage of the static bench is left out of that band, because the
+       reset of every period removes it in operation.
+     - Rows noise and noise_low_band at every corner.
+
+5. Review of the plan for the drawn macro and the two-input mode
+================================================================
+
+One reviewer read the plan's sections on the layout of every leaf, the
+macro's assembly and the two-input mode with the specification, the
+sampler, clock, bias and top-level netlists and the sign-off tool's notes,
+and computed each case by hand. Nothing was simulated. Findings 26 to 29
+belong to the two-input mode and finding 30 to the macro's assembly. None of
+them is built yet, and each stands in the open list until its part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - sel captured at the fall of clk changes the channel gating while the
+       old channel still samples, because phi1e falls 0.7 to 1.1 ns and
+       phi1 2.9 to 4.7 ns after clk. The new TG opens onto the plates for
+       the rest of phi1.
+     - serious
+     - A master latch captures sel at the fall of clk, and a slave latch
+       transparent only while phi2 is high drives the gating.
+     - Select-timing row with sel changing 5 ns before and after the fall
+       of clk, at every corner. Not built.
+   * - 27
+     - The unselected TG's plate dummies, driven from the shared phases, are
+       on for the whole period, and the PMOS dummy's channel (about 0.4 pF)
+       hangs on the shared bottom plate above about 1.3 V, for -73 to
+       -83 dBc on channel 0.
+     - serious
+     - Each channel has its own gated phases for its dummies, which the
+       unselected channel holds off.
+     - thd of channel 0 with the second TG in place, ron at ss_cold, THD of
+       channel 1. Not built.
+   * - 28
+     - Channel 1's THD at every corner in CI would add four of the longest
+       runs to a budget that the drawn macro already fills.
+     - serious
+     - Channel 1's THD runs at ss_cold in CI and at the other corners as a
+       recorded make target, its offset is read in the trim bench's
+       confirming transient, the mode's cases share one deck, and the
+       budget is 30 minutes with the macro drawn and 40 with the mode.
+     - Timed CI run with the cost of each bench in the README. Not built.
+   * - 29
+     - Coupling through the off TG is a transient of the sample phase, so a
+       crosstalk row that steps every period passes or fails on the timing
+       of the step. A 1 ns full-scale edge ending within 3 to 4 ns of the
+       fall of phi1e moves the sample by 2 to 3 mV.
+     - serious
+     - The row places the edge at its worst instant outside a quiet window
+       of at most 10 ns before the fall of phi1e, which the datasheet
+       states, with a sweep of the edge outside CI.
+     - Crosstalk row at every corner and the recorded sweep. Not built.
+   * - 30
+     - The macro's row was the settling, which its wiring barely moves. What
+       the assembly threatens is the phi1 to phi1b crossing at the TGs: a
+       200 um line of about 20 ohm into 1.9 pF skews an edge by about
+       40 ps, and no row measured the crossing.
+     - serious
+     - The macro's row is the skew between phi1 falling and phi1b rising at
+       the input TG gates on the whole extracted macro, 0.08 ns or less at
+       every corner, and each phase line is sized to its load.
+     - That row in the macro's configuration. Not built.
+
+6. Found sound
 ==============
 
 The reviewers found these sound: the sign and gain of the charge transfer,
@@ -264,3 +385,15 @@ CM paths, the CM control range against mismatch, phase margins of 74.9 to
 76.7 deg (hold) and 80 to 82 deg (CM), both cascodes on through a full
 slew, the OTA noise below its 130 uV share, the trim reach, and a bias with
 no zero-current state.
+
+The review of the drawn core found sound the THD sampling instant, the
+settling measurement, the power average over whole periods, the sampled
+noise term, the extraction merge, the input quad, the common-centroid
+cascode rows, the trim unit plan, the TG well switching and the plate
+margins. It did not read the CMFB and bias layout code, the trim procedure
+and its decks, the start-up, clock and Ron results, the model beyond its
+header, or the tests. The review of the plan for the drawn macro found
+sound channel 0's input node with the second TG in place, beta and the
+noise with the second channel, the state of a newly selected TG's well,
+separate gated drivers for the 1 ns edges, the power margin of the gating,
+and a floating unselected input.
