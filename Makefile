@@ -12,14 +12,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: check
 
-# whole macro at the typical corner
-sim:
+# whole macro at the typical corner, on the drawn cells
+sim: extracted
 	$(SIGNOFF) sim signoff/pirsh.toml function --corner tt
 
 # one bench at one corner: make bench BENCH=thd CORNER=ss_cold
 BENCH  ?= function
 CORNER ?= tt
-bench:
+bench: extracted
 	$(SIGNOFF) sim signoff/pirsh.toml $(BENCH) --corner $(CORNER)
 
 # One 100 us supply ramp at tt, too long for CI (about 20 minutes). The bench
@@ -64,13 +64,18 @@ build/merged/%.spice: build/gds/%.gds circuit/%.sp pirsh/extracted.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m pirsh.extracted build/extracted/$*.spice $@
 
+# The stb bench takes the core opened at its input gates.
+OPENED := build/merged/pirsh_core_opened.spice
+$(OPENED): build/merged/pirsh_core.spice
+	$(PYTHON) -m pirsh.extracted --open-core $< $@
+
 # junctions of the sampler's switched wells, which the extraction leaves out
 WELLS := build/merged/pirsh_sampler_wells.inc
 $(WELLS): build/gds/pirsh_sampler.gds pirsh/wells.py
 	mkdir -p $(dir $@)
 	$(PYTHON) -m pirsh.wells build/gds/pirsh_sampler_wells.json $@
 
-extracted: $(MERGED) $(WELLS)
+extracted: $(MERGED) $(WELLS) $(OPENED)
 
 # committed pictures of the drawn cells
 plot: $(GDS)
