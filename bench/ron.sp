@@ -18,6 +18,11 @@ Vswp   in      mid     0
 Xdut   vdd  0  in  mid  mid  sump  sumn  mid  mid
 +      on   onb  on  onb  offsrc  onsrc  pirsh_sampler
 
+* switched-well junctions, which the extraction leaves out, on the drawn
+* well nets; the well must follow the input while phi1e is high
+.include build/merged/pirsh_sampler_wells.inc
+Xwells  xdut.xinp_well  xdut.xinn_well  0  pirsh_wells
+
 * test current drawn from the Cs bottom plate through the positive input switch
 Itest  xdut.bottomp  0  100u
 
@@ -35,6 +40,8 @@ echo "ron_mid_ohm = $&ron_mid"
 echo "ron_max_ohm = $&ron_max"
 echo "ron_min_ohm = $&ron_min"
 echo "ron_var_ohm = $&ron_var"
+let follow = vecmax(abs(v(in) - v(xdut.xinp_well))) * 1000
+echo "well_follow_mv = $&follow"
 .endc
 
 .end

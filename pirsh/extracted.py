@@ -10,6 +10,7 @@ VALUE = re.compile(r"^([0-9.]+(?:[eE][+-]?[0-9]+)?)([fpnum]?)$")
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 SUMMED = ("w", "ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+SMALL_CAPACITOR = 10e-18
 
 
 def number(text, line):
@@ -85,6 +86,25 @@ def merge_fingers(text):
     if order:
         raise ValueError("a subcircuit is not closed by .ends")
     return "\n".join(out) + "\n", read, written
+
+
+def drop_small_capacitors(text, floor=SMALL_CAPACITOR):
+    """The netlist without capacitors below floor (F), and how many went.
+
+    Magic reports coupling down to a few aF. Below 10 aF they add nothing a
+    bench can see (79 of them held 0.3 fF of the macro's 4.5 pF), and with
+    them the thd bench at ff_cold stopped on a time step too small at the
+    clock input.
+    """
+    out, dropped = [], 0
+    for raw in text.splitlines():
+        words = raw.split()
+        if words and words[0][0] in "cC" and len(words) >= 4:
+            if number(words[3], raw) < floor:
+                dropped += 1
+                continue
+        out.append(raw)
+    return "\n".join(out) + "\n", dropped
 
 
 def merged(groups, order):
@@ -252,8 +272,10 @@ def open_gates(text, name, gates, opened):
 
 def main(source, target):
     text, read, written = merge_fingers(Path(source).read_text())
+    text, dropped = drop_small_capacitors(text)
     Path(target).write_text(text)
-    print(f"{source}: {read} transistors read, {written} written to {target}")
+    print(f"{source}: {read} transistors read, {written} written to {target}, "
+          f"{dropped} capacitors under {SMALL_CAPACITOR * 1e18:.0f} aF left out")
 
 
 def main_opened(source, target):

@@ -7,11 +7,15 @@
 Magic's extraction rules for this kit give an n-well no capacitance to the
 substrate, so the extracted sampler lacks the junction of each TG's
 switched well, about 100 fF of nonlinear capacitance that hangs on the
-input while phi1e samples. The benches hang it back on the well nets as the
-kit's n-well to substrate diode, ddnwpsub, whose area and perimeter terms
-take the rectangle of the drawn well's area and perimeter. The include
-defines the subcircuit pirsh_wells (wellp welln vss), which each bench
-places on the well nets of its sampler.
+input while phi1e samples. The benches hang it back on the well nets. Its
+zero-bias capacitance comes from the drawn well's area and perimeter with
+the kit's figures for an n-well over the substrate (the capacitance terms
+of ddnwpsub in the kit's diodes.lib). ddnwpsub itself stopped the thd bench
+at ff_cold with a time step too small in its leakage diodes, so the kit's
+n+ diode dantenna of the same zero-bias capacitance stands in, as in the
+schematic before the sampler was drawn. The include defines the subcircuit
+pirsh_wells (wellp welln vss), which each bench places on the well nets of
+its sampler.
 """
 
 import json
@@ -20,6 +24,31 @@ import sys
 from pathlib import Path
 
 PORTS = {"xinp": "wellp", "xinn": "welln"}
+
+# n-well junction at zero bias: doutcaparea (cj, cjsw at xd = 0) and
+# doutcapcorner (cjsw over its fixed 14.4 um) of ddnwpsub
+WELL_AREA      = 70.13e-18            # F/um2
+WELL_PERIMETER = 471.3e-18            # F/um
+WELL_CORNERS   = 389.8e-18 * 14.4     # F
+
+# dantenna at zero bias: darea cj0 and dperim cj, a square of side s has
+# area s^2 and perimeter 4 s
+DIODE_AREA      = 937.1e-18           # F/um2
+DIODE_PERIMETER = 18.21e-18           # F/um
+
+
+def well_capacitance(area, perimeter):
+    """Zero-bias junction capacitance in F of a well of area um2 and perimeter um."""
+    rectangle(area, perimeter)
+    return area * WELL_AREA + perimeter * WELL_PERIMETER + WELL_CORNERS
+
+
+def diode_side(capacitance):
+    """Side in um of the square dantenna of this zero-bias capacitance."""
+    if not capacitance > 0:
+        raise ValueError(f"capacitance {capacitance} F must be positive")
+    a, b = DIODE_AREA, 4 * DIODE_PERIMETER
+    return (-b + math.sqrt(b * b + 4 * a * capacitance)) / (2 * a)
 
 
 def rectangle(area, perimeter):
@@ -63,9 +92,10 @@ def include(wells, source):
              ".subckt pirsh_wells wellp welln vss"]
     for tg, port in PORTS.items():
         area, perimeter = wells[tg]
-        width, length = rectangle(area, perimeter)
-        lines.append(f"* {tg}: {area:.1f} um2, {perimeter:.1f} um")
-        lines.append(f"XD{port[4]}  {port}  vss  ddnwpsub  w={width:.3f}u  l={length:.3f}u")
+        capacitance = well_capacitance(area, perimeter)
+        side = diode_side(capacitance)
+        lines.append(f"* {tg}: {area:.1f} um2, {perimeter:.1f} um, {capacitance * 1e15:.1f} fF at 0 V")
+        lines.append(f"XD{port[4]}  vss  {port}  dantenna  w={side:.3f}u  l={side:.3f}u")
     lines.append(".ends pirsh_wells")
     return "\n".join(lines) + "\n"
 

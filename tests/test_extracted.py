@@ -4,7 +4,7 @@
 
 import pytest
 
-from pirsh.extracted import merge_fingers, open_gates, transistor
+from pirsh.extracted import drop_small_capacitors, merge_fingers, open_gates, transistor
 
 CASE = "tests/cases/fingers_extracted.spice"
 
@@ -110,3 +110,29 @@ def test_missing_or_unclosed_subcircuit_fails():
         open_gates(OPEN_CASE, "core", {"sump": "gatep"}, "core_opened")
     with pytest.raises(ValueError, match="not closed"):
         open_gates(OPEN_CASE.replace(".ends amp\n", ""), "amp", {"sump": "gatep"}, "amp_opened")
+
+
+# ----------------------------------------------------------------------------
+# capacitors under the floor
+# ----------------------------------------------------------------------------
+
+SMALL_CASE = """.subckt cell a b
+C1 a b 9.9e-18
+C2 a vss 10.1e-18
+C3 b vss 0.005f
+C4 a b 2f
+X1 a b cap_cmim w=1u l=1u
+.ends cell
+"""
+
+
+def test_capacitors_under_ten_attofarad_go():
+    text, dropped = drop_small_capacitors(SMALL_CASE)
+    assert dropped == 2
+    names = [line.split()[0] for line in text.splitlines() if line[:1] in "CX"]
+    assert names == ["C2", "C4", "X1"]
+
+
+def test_garbled_capacitor_value_fails():
+    with pytest.raises(ValueError, match="not read"):
+        drop_small_capacitors(SMALL_CASE.replace("2f", "2ff"))
