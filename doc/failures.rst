@@ -260,3 +260,57 @@ at the corners of the rows that read its figures, and the bench's only row
 then was model_thd, which the specification holds at tt. A row of the
 project's own, model_thd_corner, now holds the model's THD at every corner
 to the specification's -72 dBc, so the bench runs at all four.
+
+25. Bias legs split in LVS
+==========================
+
+The first drawn bias split every leg into two fingers of 2 um, one in each
+half of the row, so that the four legs share a centroid. Each finger pair
+was a self-cascode of its own, and their middle nodes were not joined, so
+LVS saw two series pairs in parallel where the schematic has one (16
+devices and 14 nets against 8 and 10). The two middle nodes of each leg now
+meet on a Metal2 track between the rows, and LVS merges the fingers into
+the schematic's 4 um devices.
+
+26. Via pad outside the clock generator
+=======================================
+
+A phase driver's output via array of 11 columns grew a pad of 5.09 um, wider
+than the array's pitch, and pushed metal outside the cell's boundary. The
+drivers' outputs now use fewer columns, and the cell's width is a multiple
+of 0.1 um.
+
+27. Time step too small at the clock input
+==========================================
+
+The first run of the thd bench at ff_cold with every leaf extracted stopped
+at 16.8 us with a time step too small at clk, and a run of the same deck
+with the well junctions changed stopped at a falling clk edge at 1.26 us.
+Where it stopped moved with every small change of the deck, and runs with
+reltol 1e-4, chgtol 1e-16 or a 1 Tohm shunt at every node went through,
+the last at twice the time. Magic's netlists held 79 coupling capacitors
+under 10 aF, 0.3 fF together, 33 of them in the clock generator. The
+merged netlists now leave out every capacitor under 10 aF, and the run
+went through in 165 s.
+
+28. Well junction model that would not converge
+===============================================
+
+The switched wells' junctions were first hung on the benches as the kit's
+n-well to substrate diode ddnwpsub, with the drawn well's area and
+perimeter. Its leakage diodes carry a knee current of 1 nA and a series
+resistance of 500 kohm, and the thd bench at ff_cold stopped in one of
+them with a time step too small. The kit's n+ diode dantenna now stands in,
+sized to the zero-bias capacitance that ddnwpsub's capacitance terms give
+the drawn well (106.7 fF for 619 um2 and 122 um), as the schematic did
+before the sampler was drawn.
+
+29. Static benches lost the core's netlist
+==========================================
+
+Once the stb bench took the core opened at its input gates, a copy of the
+extracted core under another name, the noise bench, which shared its
+include, stopped in its post script: signoff hands a deck only the cells
+that it instantiates, and the core was no longer among them. The noise
+bench now places the core itself, with its outputs through the reference
+source of .noise, and only the stb bench takes the opened copy.
