@@ -4,7 +4,8 @@
 
 * The including deck places the core, Xcore, with its outputs on drvp and
 * drvn and a series source Vbrp and Vbrn from each to outp and outn, which
-* the CMFB's sense inputs and everything else the core drives hang on.
+* the CMFB's sense inputs and everything else the core drives hang on:
+* core_break.inc, or the stb bench's core opened at its input gates.
 * Summing and sense nodes have no DC path in hold. The transient benches
 * show them at vcm and at the output CM, so 1 Gohm resistors set them
 * there, and make no noise. The summing nodes follow only the differential

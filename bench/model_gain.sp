@@ -9,6 +9,7 @@ pirsh OTA DC gain against held output level, block run of the model
 * levels.
 
 .include bench/core_open.inc
+.include bench/core_break.inc
 
 .control
 set num_threads=1

@@ -22,12 +22,7 @@ pirsh differential output noise, estimate from .noise plus kT/C
 * sampler.
 
 .include bench/core_open.inc
-
-* core in hold, its outputs through the reference source of .noise
-Xcore   vdd 0 sump sumn drvp drvn outp outn vcm ib1 ib2 ib3
-+       phi1 phi1b phi2 phi2b trim5 trim4 trim3 trim2 trim1 trim0  pirsh_core
-Vbrp    outp   drvp   dc 0 ac 0
-Vbrn    outn   drvn   dc 0 ac 0
+.include bench/core_break.inc
 
 Btemp   kelvin 0  v=temper+273.15
 

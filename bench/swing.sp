@@ -5,6 +5,7 @@ pirsh OTA DC gain against held output level
 * ============================================================================
 
 .include bench/core_open.inc
+.include bench/core_break.inc
 
 .control
 set num_threads=1

@@ -140,58 +140,81 @@ from 245 to 230 mV. The worst figures of noise, power, the phase margins,
 the trimmed offset, the gain rows and the clock rows moved by less than
 5 %.
 
-## Drawn core
+## Layout
 
-`pirsh_core` is drawn by KLayout Python scripts that place the kit's PCells
-(library SG13_dev) at coordinates of their own and wire them with straight
-Metal1 to Metal4 segments. Each block has its own script
-(`layout/pirsh_ota.py`, `pirsh_cmfb.py`, `pirsh_trim.py` and
-`pirsh_corebias.py`), `layout/pirsh_core.py` places the four and joins them,
-and `layout/drawing.py` holds the device, strap, via-stack and pin helpers
-that they share. `make gds` runs them in
-the kit's Python (`$PYTHON_EXE`) and writes build/gds/pirsh_core.gds, which
-is never committed. The four blocks sit in a row under a channel of Metal4
-tracks, with every port of the core as a Metal3 pin on its top edge. The
-cell is 373.75 um by 196.80 um.
+Every leaf of the macro is drawn by a KLayout Python script of its own,
+which places the kit's PCells (library SG13_dev) at coordinates of its own
+and joins them with straight metal segments. `layout/drawing.py` holds the
+device, strap, via-stack and pin helpers that the scripts share. `make gds`
+runs them in the kit's Python (`$PYTHON_EXE`) and writes build/gds/, which
+is never committed. Every port is a Metal3 pin on the cell's edge.
+
+| Cell | Script | Size |
+|---|---|---|
+| pirsh_core | `layout/pirsh_core.py`, which places `pirsh_ota.py`, `pirsh_cmfb.py`, `pirsh_trim.py` and `pirsh_corebias.py` in a row under a channel of Metal4 tracks | 373.75 um by 196.80 um |
+| pirsh_sampler | `layout/pirsh_sampler.py` | 270.00 um by 300.00 um |
+| pirsh_clkgen | `layout/pirsh_clkgen.py` | 89.00 um by 65.00 um |
+| pirsh_bias | `layout/pirsh_bias.py` | 99.00 um by 14.20 um |
 
 ![pirsh_core as drawn](doc/pirsh_core.png)
 
-The picture is made by `make plot` from the GDS. The blocks, from left to
-right, are drawn as follows.
+![pirsh_sampler as drawn](doc/pirsh_sampler.png)
 
-| Block | Matching |
+The pictures are made by `make plot` from the GDS, and the clock generator
+and the bias have theirs beside them in doc/. The cells are matched as
+follows.
+
+| Cell or block | Matching |
 |---|---|
 | pirsh_trim | the 95 units of XMref and the six binary sources as one common-centroid array of 3 by 32 places with a ring of dummies; the replica pair side by side in its own well |
 | pirsh_ota | the input pair as a common-centroid quad (A B over B A) with dummies at both ends of each row; sinks, NMOS cascodes, PMOS loads and PMOS cascodes interdigitated in one row each with end dummies; Cc and the gate shunts as cap_cmim units mirrored about the centre line |
 | pirsh_corebias | each replica beside the device it copies, in the same orientation |
 | pirsh_cmfb | the sense and refresh capacitors as a 2 by 2 group mirrored about the centre line; the switch chain mirrored so that both sides see the same charge injection; the slow pair as A B B A A B B A in its own well |
+| pirsh_sampler | Cs and Cf of both sides as 16 units of 1 pF in a 6 by 6 array whose outer ring is dummies on vss; each side's four Cs and four Cf units on one centroid, the n half the mirror of the p half; the two input TGs mirrored about the centre line on the bottom edge, each PMOS and its plate dummy in a switched well of its own of 619 um2, with a free place beside each TG for a second input pair; the phases split at the centre line onto equal halves, and no clock line beside a summing node or a bottom plate |
+| pirsh_clkgen | the phase drivers along the top edge, which faces the sampler, each next to its pin; phi1 and phi1b pins side by side at the centre, their output lines of equal length side by side; the gates and the RC delay in a band below |
+| pirsh_bias | the four legs in ten columns, D 1 2 3 0 0 3 2 1 D, each leg split into two fingers about the centre with shorted dummies at the ends |
 
-The channel holds the fold and tail nets lowest and the clocks on the top
-tracks, beyond the supplies. DRC runs the kit's KLayout deck (density and
-antenna rules are not run) and LVS compares Magic's extraction with the
-schematic, both from `signoff/pirsh_core.toml`. That configuration also
-holds the core's own rows, the hold-loop phase margins of the core alone
-with Cs, Cf and 4 pF on each output, at the four corners of the macro.
+Each leaf has a configuration of kind analog in signoff/ that runs DRC
+with the kit's KLayout deck (density and antenna rules are not run), LVS
+of Magic's extraction against the schematic, and one row on that block
+alone, at the four corners of the macro.
+
+| Configuration | Its own rows |
+|---|---|
+| `signoff/pirsh_core.toml` | hold-loop phase margins of the core alone with Cs, Cf and 4 pF on each output |
+| `signoff/pirsh_sampler.toml` | Ron flatness of the input TG at ss_cold |
+| `signoff/pirsh_clkgen.toml` | the two non-overlap gaps into the sampler's and the core's switch loads |
+| `signoff/pirsh_bias.toml` | every branch current at two output levels, and with the kit's mismatch over 20 samples |
 
 Magic writes every finger as a device of its own. `make extracted` merges
-the parallel fingers of each device of Magic's netlist into one device with
-the summed width, areas and perimeters and drops the shorted dummies
-(`pirsh/extracted.py`), which takes the core from 638 transistors to the
-108 of the schematic, and every bench of `signoff/pirsh.toml` simulates the
-core from that netlist. The noise bench runs six times faster on it, and
-the OTA noise at tt and 85 C read 112.3 uV on it against 106.5 uV on the
-finger-level netlist (noise bench at tt, both extracted from the first
-drawn layout).
+the parallel fingers of each device of Magic's netlists into one device
+with the summed width, areas and perimeters, drops the shorted dummies and
+leaves out capacitors under 10 aF (`pirsh/extracted.py`). That takes the
+core from 638 transistors to the 108 of the schematic and the sampler from
+246 to 32, and every bench of `signoff/pirsh.toml` simulates the four leaves
+from those netlists.
 
-Three faults are planted by signoff in a copy of the project. In
+Magic's extraction rules for this kit give an n-well no capacitance to the
+substrate, so the extracted sampler lacks the junction of each input TG's
+switched well, which hangs on the input while phi1e samples and sets the
+THD at the level of a dB. The sampler's script measures each well's area
+and perimeter from the drawn shapes (619.2 um2 and 122.3 um), `make
+extracted` turns them into the zero-bias capacitance that the kit's n-well
+junction figures give (106.7 fF), and every bench that samples hangs the
+kit's n+ diode of that capacitance on the well nets (`pirsh/wells.py`). The
+sign-off tool cannot carry the junction in the extracted netlist itself,
+because it refuses a device that the schematic lacks, so this stands in the
+open list with a reason that starts with "tool:", and the row
+well_junction_node checks that the diodes land on the drawn well nets.
+
+Four faults are planted by signoff in a copy of the project. In
 cm_integrator_swapped the slow CM integrator's inputs are swapped in the
 schematic and in the layout alike, and the static CM error row catches it.
 In tg_pmos_narrow the input TG's PMOS is drawn at a tenth of its width, a
-dropped zero, which the TG's Ron flatness row catches at ss_cold; it also
-takes the model's THD at ss_cold from -84.9 to -63.3 dBc (model bench on a
-scratch copy with the fault's patch, outside CI, see the datasheet's
-section 8.3). In trim_fold_crossed the trim DAC's fold outputs land on each
-other's tracks, and LVS catches it.
+dropped zero, in the schematic and the layout alike, which the TG's Ron
+flatness row catches at ss_cold. In trim_fold_crossed the trim DAC's fold
+outputs land on each other's tracks, and in tg_phases_swapped the TG's PMOS
+and its plate dummy take each other's phase; LVS catches both.
 
 ## Model
 
