@@ -34,7 +34,7 @@ startup-slow:
 	    -e 's/^foreach code 0 32 63$$/foreach code 32/' bench/startup.sp > $(SLOW)/startup.sp
 	sed -e 's|"bench/startup\.sp"|"$(SLOW)/startup.sp"|' \
 	    -e 's|bench/startup_post\.py"|bench/startup_post.py 32"|' \
-	    -e 's/^minutes\( *\)= 15$$/minutes\1= 120/' signoff/pirsh.toml > $(SLOW)/pirsh.toml
+	    -e 's/^minutes\( *\)= [0-9]*$$/minutes\1= 120/' signoff/pirsh.toml > $(SLOW)/pirsh.toml
 	grep -q '^\.param ramp=100u$$' $(SLOW)/startup.sp
 	grep -q '^foreach code 32$$' $(SLOW)/startup.sp
 	grep -q 'startup_post.py 32"' $(SLOW)/pirsh.toml

@@ -33,7 +33,11 @@ Rinn    inns   inn    100
 * here, with its bins off the harmonics at a median of -134 dBc.
 * KLU, the sparse solver, took the run at ss_cold on the extracted core from
 * 317 to 222 s, with its floor at -104.4 against -104.6 dBc.
-.option method=gear reltol=1e-3 klu
+* With every leaf extracted, the default abstol and vntol stopped the run at
+* tt and ff_cold with a time step too small 5 to 8 ns after a falling clk
+* edge, where the clock generator's hold gate switches. abstol 1e-10 and
+* vntol 1e-5 let it through, and reltol still sets every node above 10 mV.
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 klu
 .control
 set num_threads=1
 set wr_singlescale

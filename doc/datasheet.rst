@@ -156,9 +156,10 @@ the stretch rows and the project's own rows for the cases of the design
 review. Worst is the figure with the least margin over the corners and
 mismatch samples, Where is its corner, and Margin is its distance inside
 the limit in the row's unit. Source says what made the figure: extracted
-(the extracted core in the macro), schematic (a block bench on the
-schematic), estimate (the noise, from .noise of the static hold phase plus
-the sampled kT/C, because ngspice has no periodic noise analysis) or model.
+(the macro or a block with every leaf from its extracted layout), estimate
+(the noise, from .noise of the static hold phase of the extracted leaves
+plus the sampled kT/C, because ngspice has no periodic noise analysis) or
+model.
 
 .. include:: datasheet_spec.rst
 

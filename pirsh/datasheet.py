@@ -26,7 +26,7 @@ SOURCES = {
     "thd": "extracted", "settle": "extracted", "stb": "extracted", "trim": "extracted",
     "trimrange": "extracted", "power": "extracted", "function": "extracted",
     "startup": "extracted", "plates": "extracted", "swing": "extracted",
-    "noise": "estimate", "model": "model", "ron": "schematic", "clkgen": "schematic",
+    "noise": "estimate", "model": "model", "ron": "extracted", "clkgen": "extracted",
 }
 
 

@@ -252,12 +252,12 @@ Two commands cover the daily work:
 
 | Command | What it does |
 |---|---|
-| `make sim` | runs the whole macro at the typical corner (bench `function`) |
-| `make check` | runs the Python tests, draws and extracts the core, then runs `signoff run` on every configuration in `signoff/` |
+| `make sim` | draws and extracts every leaf, then runs the whole macro at the typical corner (bench `function`) |
+| `make check` | runs the Python tests, draws and extracts every leaf, then runs `signoff run` on every configuration in `signoff/` |
 
 `make bench BENCH=thd CORNER=ss_cold` runs one bench at one corner, and
-`make gds`, `make extracted` and `make plot` draw the core, extract it and
-redraw its picture.
+`make gds`, `make extracted` and `make plot` draw the leaves, extract them
+and redraw their pictures.
 After a whole sign-off run, `make datasheet` makes the records that use the
 model and the tables and plots of the datasheet from it: `make spectra`
 (4096-point spectra at every corner, into doc/model_spectra.rst), `make
@@ -277,7 +277,8 @@ the kit's KLayout Python as `$PYTHON_EXE`. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the open list, `signoff/pending`, which
 CI prints on every run. `.ci/run` installs what the tests import (numpy and
-pytest from PyPI, make from Debian) and runs `make check`.
+pytest from PyPI, make from Debian), runs `make sim` on its fresh clone as
+a newcomer would, and then runs `make check`.
 
 ## Layout of the project
 
@@ -286,7 +287,7 @@ pytest from PyPI, make from Debian) and runs `make check`.
 | circuit/ | one subcircuit a file, with the top level pirsh.sp |
 | bench/ | ngspice decks, their include files, and the scripts a bench runs after its deck |
 | layout/ | one KLayout script a drawn cell, their shared drawing helpers, the layer-by-layer XOR of two GDS files and the script of the pictures |
-| pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure, the merging of the extracted netlist, the behavioural model and the records and plots made from it |
+| pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure, the merging of the extracted netlists and the sampler's well junctions, the behavioural model and the records and plots made from it |
 | tests/ | tests of the Python, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the open list |
 | doc/ | the datasheet with its generated tables and plots, the design review table, the notes on design failures, the corner-crossing results and the picture of the drawn core |
