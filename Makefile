@@ -47,6 +47,9 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # drawn cells, each from its KLayout script in the kit's Python ($PYTHON_EXE)
+# The kit's PCell library writes and removes a file of fixed name in the
+# temporary folder when it loads, so each build gets a folder of its own for
+# the builds of planted faults that run side by side.
 CELLS  := pirsh_core pirsh_sampler pirsh_clkgen pirsh_bias
 GDS    := $(CELLS:%=build/gds/%.gds)
 MERGED := $(CELLS:%=build/merged/%.spice)
@@ -55,8 +58,8 @@ build/gds/pirsh_core.gds: layout/pirsh_ota.py layout/pirsh_trim.py layout/pirsh_
                           layout/pirsh_corebias.py
 build/gds/%.gds: layout/%.py layout/drawing.py
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: the layout needs the kit's KLayout Python"; exit 1; }
-	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/$*.py $@
+	mkdir -p $(dir $@) build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) $(PYTHON_EXE) layout/$*.py $@
 
 # Magic's netlist of each cell, its parallel fingers merged for the benches
 build/merged/%.spice: build/gds/%.gds circuit/%.sp pirsh/extracted.py
