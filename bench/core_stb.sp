@@ -61,5 +61,15 @@ Rdcn    sumn   dcn    1G  noisy=0
 Rsnp    outp   xcore.xcmfb.sense  1G  noisy=0
 Rsnn    outn   xcore.xcmfb.sense  1G  noisy=0
 
+.control
+set dm_vp = vbrp
+set dm_vn = vbrn
+set dm_ip = iinp
+set dm_in = iinn
+set dm_op = drvp
+set dm_on = drvn
+set dm_lp = outp
+set dm_ln = outn
+.endc
 .include bench/stb_control.inc
 .end

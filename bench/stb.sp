@@ -30,5 +30,15 @@ Vbrp    outp   drvp   dc 0 ac 0
 Vbrn    outn   drvn   dc 0 ac 0
 Iinp    0      outp   dc 0 ac 0
 Iinn    0      outn   dc 0 ac 0
+.control
+set dm_vp = vbgp
+set dm_vn = vbgn
+set dm_ip = igp
+set dm_in = ign
+set dm_op = sump
+set dm_on = sumn
+set dm_lp = gatep
+set dm_ln = gaten
+.endc
 .include bench/stb_control.inc
 .end

@@ -2,6 +2,12 @@
 * stb_control.inc   double injection at the loop break, into stb.dat
 * ============================================================================
 
+* The including deck names its differential break in a .control block of
+* its own ahead of this one: the series sources dm_vp and dm_vn, the
+* current sources dm_ip and dm_in, and the nodes on the driving side
+* (dm_op, dm_on) and on the loaded side (dm_lp, dm_ln). The CM loop is
+* opened at vbrp and vbrn with iinp and iinn.
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -11,22 +17,22 @@ op
 let cm_mv = ((v(outp)+v(outn))/2 - v(vcm))*1000
 echo "stb_cm_error_mv = $&cm_mv"
 
-* differential, voltage then current
-alter vbgp ac = 0.5
-alter vbgn ac = -0.5
+* differential, voltage then current, at the break that the deck names
+alter $dm_vp ac = 0.5
+alter $dm_vn ac = -0.5
 ac dec 20 1 1g
-let dm_vo = v(sump) - v(sumn)
-let dm_vl = v(gatep) - v(gaten)
-alter vbgp ac = 0
-alter vbgn ac = 0
-alter igp ac = 0.5
-alter ign ac = -0.5
+let dm_vo = v($dm_op) - v($dm_on)
+let dm_vl = v($dm_lp) - v($dm_ln)
+alter $dm_vp ac = 0
+alter $dm_vn ac = 0
+alter $dm_ip ac = 0.5
+alter $dm_in ac = -0.5
 ac dec 20 1 1g
-let dm_io = i(vbgp) - i(vbgn)
+let dm_io = i($dm_vp) - i($dm_vn)
 
 * common mode, voltage then current
-alter igp ac = 0
-alter ign ac = 0
+alter $dm_ip ac = 0
+alter $dm_in ac = 0
 alter vbrp ac = 0.5
 alter vbrn ac = 0.5
 ac dec 20 1 1g

@@ -37,13 +37,13 @@ standard cells are 1.2 V devices and every device here is sg13_hv on the
 transistor circuits inside their blocks (pirsh architecture, section 9).
 The trim code is static on pins.
 
-Figures in this datasheet come from the CI run of commit 9837c58 on
+Figures in this datasheet come from the CI run of commit RUNCOMMIT on
 2026-12-21 (``.ci/run`` in a fresh clone of main with an empty HOME), unless
-a figure names another run. Each says whether it comes from the extracted core, the schematic, the
-model or an estimate. "Extracted" means that pirsh_core was simulated from
-its extracted layout (Magic's netlist, parallel fingers merged) with the
-sampler, the clock generator and the bias from their schematics with
-estimated wire loads.
+a figure names another run. Each says whether it comes from the extracted
+leaves, the schematic, the model or an estimate. "Extracted" means that
+pirsh_core, pirsh_sampler and pirsh_bias were simulated from their extracted
+layouts (Magic's netlists, parallel fingers merged) and the clock generator
+from its schematic, which has no wire loads (section 10).
 
 2. Pins
 =======
@@ -145,7 +145,8 @@ at the rising edge of clk, where the SAR opens its own sampling switch.
 
 The limits of the phases and their worst figures are the clock rows of the
 specification table (early_lead to switch_edges), from the clock generator's
-schematic. Settling is counted from phi2 crossing half of vdd and must end
+schematic into the extracted sampler. The gaps on the clock generator's
+extracted netlist alone are in section 9. Settling is counted from phi2 crossing half of vdd and must end
 within 200 ns.
 
 5. Specification
@@ -382,8 +383,8 @@ better. Its Ron falls by half, but its junctions on the input node double,
 and they are charged through the 100 ohm source, so the delay that sets
 the THD is mostly that of the input node's junctions and the well diode,
 not the TG's Ron. At tt the delay at vcm is about 1.2 ns against about
-0.06 ns of Ron times Cs (model_track in that CI run, on the sampler's
-schematic). The model's tracking term therefore uses the
+0.06 ns of Ron times Cs (model_track in the CI run of commit 9837c58, on
+the sampler's schematic). The model's tracking term therefore uses the
 delay of the whole input path against level, from an AC run of the sampler
 at each level, and not Ron alone. It follows the transistors' THD to within
 0.5 dB in each of the four runs at bin 31, and their HD3 at bin 3 on
@@ -407,30 +408,64 @@ Ron change at ss_cold rises from 3.2 to 175 ohm against 8 ohm.
 9. Layout
 =========
 
-pirsh_core (OTA, CMFB, trim DAC and local bias) is drawn from the kit's
-PCells by one script a block and one for the core's assembly (``layout/``),
-and is 373.75 um by
-196.80 um. The input pair is a common-centroid quad with dummies, the
-mirror rows are interdigitated with end dummies, the DAC units form a
-common-centroid array inside a dummy ring, and Cc and the CMFB capacitors
-are cap_cmim units placed symmetrically. Every port is a Metal3 pin on the
-top edge. The layout has no DRC error against the kit's KLayout deck and
-matches its schematic in LVS (``signoff/pirsh_core.toml``, SIGNOFF PASS in
-that CI run). The kit's antenna and density rules were not run. The
-sampler, the clock generator and the bias are not drawn.
+Every leaf is drawn from the kit's PCells by a KLayout script of its own
+(``layout/``), and every port is a Metal3 pin on the cell's edge. The table
+below gives each cell's size and how it is matched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 68
+
+   * - Cell
+     - Size
+     - Matching
+   * - pirsh_core
+     - 373.75 by 196.80 um
+     - OTA input pair as a common-centroid quad with dummies, mirror rows
+       interdigitated with end dummies, DAC units in a common-centroid
+       array inside a dummy ring, Cc and the CMFB capacitors as cap_cmim
+       units placed symmetrically; its four blocks in a row under a channel
+       of Metal4 tracks, every port on the top edge
+   * - pirsh_sampler
+     - 270.00 by 300.00 um
+     - Cs and Cf as 16 units of 1 pF in a 6 by 6 array with a ring of dummy
+       units, each side's Cs and Cf on one centroid and the two sides
+       mirrored; the input TGs mirrored on the input edge, each PMOS with its
+       plate dummy in a switched well of 619 um2, a free place beside each
+       TG for a second input pair; phases split at the centre line
+   * - pirsh_clkgen
+     - 89.00 by 65.00 um
+     - phase drivers along the edge that faces the sampler, phi1 and phi1b
+       side by side at its centre with output lines of equal length
+   * - pirsh_bias
+     - 99.00 by 14.20 um
+     - the four legs as D 1 2 3 0 0 3 2 1 D with shorted dummies at the ends
+
+Each cell has no DRC error against the kit's KLayout deck and matches its
+schematic in LVS, each in its own configuration of kind analog in signoff/
+with one row on that block alone. The kit's antenna and density rules were
+not run by signoff. Magic's extraction gives an n-well no junction, so the
+benches hang each input TG's switched-well junction back on its net as the
+kit's n+ diode of the zero-bias capacitance that the kit's n-well figures
+give the drawn well (106.7 fF for 619.2 um2 and 122.3 um). The macro itself
+is not assembled: no layout of its own, LEF or LVS of the whole.
 
 10. Open items
 ==============
 
 ``signoff/pending``, the project's list of what is not met or not built,
-is empty: every row of the specification is met at every corner and every
-mismatch sample in that CI run, and the model row too. The following were not
-run or are not modelled, and are stated here so that no reader takes them
+holds four rows: the switched-well junctions, which the sign-off tool
+cannot carry in the extracted sampler and the benches carry instead
+(section 9); the clock generator, which the macro's benches take from its
+schematic because its extracted netlist stopped ngspice in three of them;
+the macro's assembly; and the two-input mode. The following were not run or
+are not modelled either, and are stated here so that no reader takes them
 as covered.
 
-- The kit's antenna and density rules were not run on pirsh_core.
-- The sampler, the clock generator and the bias are not drawn. Their
-  figures come from schematics with estimated wire loads.
+- The kit's antenna and density rules were not run on the leaves.
+- The clock generator in the macro's benches is its schematic without wire
+  loads, so the clock rows of section 5 are schematic figures, and
+  ``signoff/pirsh_clkgen.toml`` holds its gaps on its extracted netlist.
 - The corner crossings (``make crossings``) and the 100 us supply ramp
   (``make startup-slow``) were run on the schematic only, before the core
   was drawn. Their records are doc/crossings.rst and
@@ -438,11 +473,6 @@ as covered.
 - Noise is an estimate from .noise of the static hold phase plus the
   sampled kT/C. ngspice has no periodic noise analysis and its devices are
   silent in transient.
-- The low-frequency phase of the differential loop gain on the extracted
-  core is near -25 deg at ff_cold in that CI run (-3.6 deg on the schematic
-  in the CI run of commit b38d606), which puts
-  the first pole of that loop near 2 Hz. The sign of the loop is right and
-  the row is met; the cause was not traced.
 - The model holds no term that differs between the two sides, so it
   misses the HD2 near -99 dBc and the static HD3 near -104 dBc that the
   transistors show at low input frequency (section 8.3). Its settling

@@ -314,3 +314,32 @@ include, stopped in its post script: signoff hands a deck only the cells
 that it instantiates, and the core was no longer among them. The noise
 bench now places the core itself, with its outputs through the reference
 source of .noise, and only the stb bench takes the opened copy.
+
+30. Extracted clock generator in the macro's transients
+=======================================================
+
+With every leaf extracted, ngspice stopped with a time step too small 5 to
+8 ns after a falling clk edge: in the thd bench at tt and ff_cold, in the
+startup bench at tt and in two of the 20 trim samples, one of them in its
+transient operating point. The node it named moved between clk, the clock
+generator's early and hold nodes and the well junction of an input TG, and
+the instant moved with every change of the deck. At that instant the clock
+generator's hold gate switches, and its input samplefb, driven by a
+long-channel inverter, swings 0.36 V above vdd at ff_cold. abstol 1e-10
+with vntol 1e-5 let the four thd runs through, a maximum step of 1 ns did
+too at 9.5 minutes a run, and Gear of first order let one trim run
+through, but none was tried on every failing deck. The same decks with the
+clock generator's schematic in place of its extraction all ran through, so
+the macro's benches take that schematic, and the extracted clock generator
+stands in the open list. Its own configuration still signs off its DRC,
+LVS and gaps on the extracted netlist.
+
+31. Planted faults that built their layouts side by side
+========================================================
+
+The first CI run with every leaf drawn failed the fault
+cm_integrator_swapped in its build: the kit's PCell library writes a
+preprocessed copy of one of its modules under a fixed name in the temporary
+folder and removes it once loaded, and the two faults that rebuild the
+layouts ran at the same time, so one build found the file gone. Each GDS
+build now has a temporary folder of its own.

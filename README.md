@@ -191,8 +191,12 @@ the parallel fingers of each device of Magic's netlists into one device
 with the summed width, areas and perimeters, drops the shorted dummies and
 leaves out capacitors under 10 aF (`pirsh/extracted.py`). That takes the
 core from 638 transistors to the 108 of the schematic and the sampler from
-246 to 32, and every bench of `signoff/pirsh.toml` simulates the four leaves
-from those netlists.
+246 to 32. Every bench of `signoff/pirsh.toml` simulates the core, the
+sampler and the bias from those netlists. The clock generator is simulated
+there from its schematic, which has no wire loads because LVS refuses
+them: with its extracted netlist, ngspice stopped with a time step too
+small a few ns after falling clk edges in the thd, startup and trim benches
+(design failure 30), and that stands in the open list.
 
 Magic's extraction rules for this kit give an n-well no capacitance to the
 substrate, so the extracted sampler lacks the junction of each input TG's
@@ -289,7 +293,7 @@ a newcomer would, and then runs `make check`.
 | layout/ | one KLayout script a drawn cell, their shared drawing helpers, the layer-by-layer XOR of two GDS files and the script of the pictures |
 | pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure, the merging of the extracted netlists and the sampler's well junctions, the behavioural model and the records and plots made from it |
 | tests/ | tests of the Python, with inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the open list |
+| signoff/ | the configuration of the macro and one of each drawn leaf, the copy of the locked limits, and the open list |
 | doc/ | the datasheet with its generated tables and plots, the design review table, the notes on design failures, the corner-crossing results and the picture of the drawn core |
 
 ## Cost of the benches
