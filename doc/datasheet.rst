@@ -37,7 +37,7 @@ standard cells are 1.2 V devices and every device here is sg13_hv on the
 transistor circuits inside their blocks (pirsh architecture, section 9).
 The trim code is static on pins.
 
-Figures in this datasheet come from the CI run of commit RUNCOMMIT on
+Figures in this datasheet come from the CI run of commit bbf4a8d on
 2026-12-21 (``.ci/run`` in a fresh clone of main with an empty HOME), unless
 a figure names another run. Each says whether it comes from the extracted
 leaves, the schematic, the model or an estimate. "Extracted" means that
@@ -233,10 +233,11 @@ after the code has been applied for one full period.
 The averaging matters. A held sample carries about 120 uV rms of noise at
 tt (the model's noise at tt in section 8.2, an estimate from .noise plus
 kT/C), and the reading at code 0 enters every prediction. The 1000 parts of
-the study below, read with one held sample per code, gave 97.7 % within
-0.6 mV and a worst part at 1.36 mV, against the figures below with 64
-(the study's functions on the same data with one held sample per code, run
-outside ``make yield`` on 2026-12-21).
+the study, drawn from the CI run of commit 9837c58 and read with one held
+sample per code, gave 97.7 % within 0.6 mV and a worst part at 1.36 mV,
+against 100 % and 0.360 mV with 64 (the study's functions on that run's
+data with one held sample per code, run outside ``make yield`` on
+2026-12-21). The study below reads 64 held samples per code.
 
 The trim bench runs this procedure in ngspice on each of 20 mismatch
 samples of the extracted core, whose transient has no noise, so it reads

@@ -274,7 +274,8 @@ ss_cold with the TG wells saved. No serious fault was found.
        gates from new ports, so every wire stays ahead of the break. The CM
        loop is still opened at the outputs.
      - Row dm_loop_sign on the extracted core, -2.4 deg at tt against
-       -21.0 deg before (stb at tt, signoff sim).
+       -21.0 deg before (stb at tt, signoff sim), and -2.65 deg at its worst
+       corner in the CI run of commit bbf4a8d.
    * - 24
      - At ff_cold the THD record had bins that hold no harmonic at -100 and
        -102 dBc, within 2 dB of HD2, HD3 and HD5, so -92.7 dBc there was

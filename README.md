@@ -33,112 +33,138 @@ makes the sample, early and hold phases.
 ## Results
 
 The table below is signoff's specification table (`spec/table.md`) from the
-CI run of commit 9837c58 on 2026-12-21 at 10:28, `.ci/run` in a fresh clone
-of main with an empty HOME. Later commits change only documents.
-`pirsh_core` is simulated from its extracted netlist (Magic's, with parallel
-fingers merged), and the sampler, the clock generator and the bias from
-their schematics with estimated wire loads. signoff's Status column says
-"on the schematic" for every row because those leaf blocks are not drawn;
-the last column, added here, names the netlist that decides each row. The
-clock-generator and TG rows come from benches of those blocks alone, so
-their figures are schematic figures. The noise rows are estimates from
-.noise in the static hold phase plus the sampled kT/C of the capacitor
-values, because ngspice has no periodic noise analysis. The two model rows
-come from the model bench: the model's THD at every corner, from the
-parameters of that corner's block runs, and at tt its distance from the
+CI run of commit bbf4a8d on 2026-12-21 at 18:03, `.ci/run` in a fresh clone
+of main with an empty HOME, which ended with SIGNOFF PASS for the macro:
+every row is met at every corner and mismatch sample. The core, the sampler
+and the bias are simulated from their extracted layouts (Magic's netlists,
+parallel fingers merged), and the clock generator from its schematic, which
+has no wire loads; the open list says why. signoff's Status column says "on
+the schematic" for every row because of that one leaf, and the last column,
+added here, names the netlists that decide each row. The noise rows are
+estimates from .noise in the static hold phase plus the sampled kT/C of the
+capacitor values, because ngspice has no periodic noise analysis. The two
+model rows come from the model bench: the model's THD at every corner, from
+the parameters of that corner's block runs, and at tt its distance from the
 transistors' THD on the same record. The rows below the stretch rows are
 the project's own rows for the cases of the design review and the model.
-The run ended with SIGNOFF PASS for the macro and for the core: every row
-is met at every corner and mismatch sample.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -85.22 | dBc | ss_cold | -92.74 | -85.22 | met on the schematic | extracted core |
-| settling of a full-scale step to 0.025 % of the step, relative to the final held value, from the start of the hold phase | at most 200 | 107.28 | ns | ss_hot | 78.12 | 107.28 | met on the schematic | extracted core |
-| phase margin of the differential loop in the hold phase, 4 pF load per side | at least 60 | 72.6 | deg | ss_cold | 72.6 | 74.86 | met on the schematic | extracted core |
-| phase margin of the common-mode feedback loop in the hold phase | at least 55 | 79.58 | deg | ff_cold | 79.58 | 81.87 | met on the schematic | extracted core |
-| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3552 | mV | tt sample 5 | 0.0031 | 0.3552 | met on the schematic | extracted core |
-| output offset change from trim code 32 to code 63 | at least 15 | 17.902 | mV | ff_cold | 17.902 | 21.027 | met on the schematic | extracted core |
-| output offset change from trim code 32 to code 0, as a magnitude | at least 15 | 18.478 | mV | ff_cold | 18.478 | 21.704 | met on the schematic | extracted core |
-| differential output noise in rms, estimate from .noise plus sampled kT/C, 85 C | at most 150 | 141.68 | uV | ff_cold temp=85 | 127.43 | 141.68 | met on the schematic | estimate on the extracted core |
-| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.8451 | mW | tt | 2.8451 | 2.8451 | met on the schematic | extracted core |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.3426 | mV | tt | 0.3426 | 0.3426 | met on the schematic | extracted core |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 0.3795 | mV | ff_cold | 0.3424 | 0.3795 | met on the schematic | extracted core |
-| time from the supply ramp reaching 90 % until every held output common mode stays within 5 mV of vcm | at most 10 | 5.1 | us | ss_hot | 3.6 | 5.1 | met on the schematic | extracted core |
-| magnitude of model THD minus transistor THD on the same 64-point record | at most 3 | 0.4 | dB | tt | 0.4 | 0.4 | met on the schematic | model against extracted core |
-| THD at the typical corner | at most -80 | -92.07 | dBc | tt | -92.07 | -92.07 | met on the schematic (stretch) | extracted core |
-| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 0.3038 | mV | tt sample 15 | 0.0019 | 0.3038 | met on the schematic (stretch) | extracted core |
-| output CM error at the first measured sample after the lead-in | at most 5 | 3.13 | mV | ff_cold | 1.613 | 3.13 | met on the schematic | extracted core |
-| output CM error at the first sample of the THD record | at most 5 | 3.318 | mV | ff_cold | 0.905 | 3.318 | met on the schematic | extracted core |
-| output CM error at the first measured full-scale hold | at most 5 | 3.34 | mV | ff_cold | 0.907 | 3.34 | met on the schematic | extracted core |
-| output CM error at the first held sample of the trim-range run | at most 5 | 3.143 | mV | ff_cold | 1.209 | 3.143 | met on the schematic | extracted core |
-| output CM error at the first held sample of the power run | at most 5 | 1.9678 | mV | tt | 1.9678 | 1.9678 | met on the schematic | extracted core |
-| output CM error at the first held sample of each part's first trim session | at most 5 | 3.244 | mV | tt sample 20 | 0.275 | 3.244 | met on the schematic | extracted core |
-| output CM error of the static hold phase, which the CM loop's DC gain sets | at least -5, at most 5 | 0.15284 | mV | tt | 0.082931 | 0.15284 | met on the schematic | extracted core |
-| OTA share of the output noise, .noise of the static hold phase integrated from 1 kHz to 10 GHz, 85 C | at most 130 | 118.68 | uV | ff_cold temp=85 | 106.87 | 118.68 | met on the schematic | estimate on the extracted core |
-| low-frequency phase of the CM loop gain, near 0 for negative feedback | at least -45, at most 45 | -1.89 | deg | ss_cold | -1.89 | -1.58 | met on the schematic | extracted core |
-| low-frequency phase of the differential loop gain, near 0 for negative feedback | at least -45, at most 45 | -25.23 | deg | ff_cold | -25.23 | -18.65 | met on the schematic | extracted core |
-| OTA DC gain loss from mid-rail to 0.55 V from either rail | at most 3 | 2.287 | dB | ss_hot | 1.374 | 2.287 | met on the schematic | extracted core |
-| OTA DC gain loss from mid-rail to 0.50 V from either rail | at most 6 | 2.951 | dB | ss_hot | 1.737 | 2.951 | met on the schematic | extracted core |
-| OTA differential DC gain at mid-rail | at least 80 | 107.62 | dB | ss_hot | 107.62 | 110.93 | met on the schematic | extracted core |
-| THD of the model's 64-point record of the thd bench's tone, noise off, from the block runs of the same corner | at most -72 | -84.89 | dBc | ss_cold | -97.9 | -84.89 | met on the schematic | model |
-| input TG Ron change over 0.59 V to 2.39 V | at most 8 | 3.2043 | ohm | ss_cold | 3.2043 | 3.2043 | met on the schematic | schematic |
-| phi1e falls this long before phi1 | at least 2, at most 4 | 2.2039 | ns | ff_cold | 2.2039 | 3.6043 | met on the schematic | schematic |
-| non-overlap from phi1 falling to phi2 rising | at least 3, at most 8 | 3.5478 | ns | ff_cold | 3.5478 | 6.6748 | met on the schematic | schematic |
-| non-overlap from phi2 falling to phi1 rising | at least 3, at most 8 | 3.4895 | ns | ff_cold | 3.4895 | 6.83 | met on the schematic | schematic |
-| clk falling to phi2 rising, both at half of vdd | at most 16 | 11.337 | ns | ss_hot | 6.4271 | 11.337 | met on the schematic | schematic |
-| phi2 falls this long after clk rises, where the SAR samples | at least 1.5 | 2.0584 | ns | ff_cold | 2.0584 | 3.7712 | met on the schematic | schematic |
-| worst 10-90 % edge at the switch gates | at most 1 | 0.50342 | ns | ss_hot | 0.2582 | 0.50342 | met on the schematic | schematic |
-| held differential output error at code 32 after the supply ramp, +0.9 V input, within the bound of the function row; codes 0 and 63 carry their own trim offset of about 20 mV and are printed only | at most 9 | 0.342 | mV | ss_hot | 0.207 | 0.342 | met on the schematic | extracted core |
-| supply current over the last clock period after the ramp at each code, from 75 % of the least to 125 % of the greatest quiescent current of the corners (812 to 866 uA on the schematic), which a bias stuck at zero misses | at least 609, at most 1083 | 813.97 | uA | ss_cold | 813.97 | 868.31 | met on the schematic | extracted core |
-| least distance of either Cs bottom plate inside the rails, from the fall of phi1e to the end of the hold, full-scale input of each sign | at least 0 | 230.43 | mV | ss_cold | 230.43 | 409.38 | met on the schematic | extracted core |
+| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -86.04 | dBc | ss_hot | -95.01 | -86.04 | met on the schematic | extracted leaves |
+| settling of a full-scale step to 0.025 % of the step, relative to the final held value, from the start of the hold phase | at most 200 | 107.85 | ns | ss_hot | 78.25 | 107.85 | met on the schematic | extracted leaves |
+| phase margin of the differential loop in the hold phase, 4 pF load per side | at least 60 | 72.92 | deg | ss_cold | 72.92 | 75.17 | met | extracted leaves |
+| phase margin of the common-mode feedback loop in the hold phase | at least 55 | 79.52 | deg | ff_cold | 79.52 | 81.85 | met | extracted leaves |
+| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3292 | mV | tt sample 4 | 0.0157 | 0.3292 | met on the schematic | extracted leaves |
+| output offset change from trim code 32 to code 63 | at least 15 | 17.952 | mV | ff_cold | 17.952 | 21.066 | met on the schematic | extracted leaves |
+| output offset change from trim code 32 to code 0, as a magnitude | at least 15 | 18.53 | mV | ff_cold | 18.53 | 21.745 | met on the schematic | extracted leaves |
+| differential output noise in rms, estimate from .noise plus sampled kT/C, 85 C | at most 150 | 142.6 | uV | ff_cold temp=85 | 128.34 | 142.6 | met | estimate on the extracted leaves |
+| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.8512 | mW | tt | 2.8512 | 2.8512 | met on the schematic | extracted leaves |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 1.2532 | mV | tt | 1.2532 | 1.2532 | met on the schematic | extracted leaves |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 1.4223 | mV | ff_cold | 1.1174 | 1.4223 | met on the schematic | extracted leaves |
+| time from the supply ramp reaching 90 % until every held output common mode stays within 5 mV of vcm | at most 10 | 5.1 | us | ss_hot | 3.6 | 5.1 | met on the schematic | extracted leaves |
+| magnitude of model THD minus transistor THD on the same 64-point record | at most 3 | 0.62 | dB | tt | 0.62 | 0.62 | met on the schematic | model against the extracted leaves |
+| THD at the typical corner | at most -80 | -93.17 | dBc | tt | -93.17 | -93.17 | met on the schematic (stretch) | extracted leaves |
+| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 0.3072 | mV | tt sample 2 | 0.0045 | 0.3072 | met on the schematic (stretch) | extracted leaves |
+| output CM error at the first measured sample after the lead-in | at most 5 | 2.385 | mV | ff_cold | 1.426 | 2.385 | met on the schematic | extracted leaves |
+| output CM error at the first sample of the THD record | at most 5 | 2.662 | mV | ff_cold | 0.833 | 2.662 | met on the schematic | extracted leaves |
+| output CM error at the first measured full-scale hold | at most 5 | 2.689 | mV | ff_cold | 0.814 | 2.689 | met on the schematic | extracted leaves |
+| output CM error at the first held sample of the trim-range run | at most 5 | 2.418 | mV | ff_cold | 1.123 | 2.418 | met on the schematic | extracted leaves |
+| output CM error at the first held sample of the power run | at most 5 | 1.7057 | mV | tt | 1.7057 | 1.7057 | met on the schematic | extracted leaves |
+| output CM error at the first held sample of each part's first trim session | at most 5 | 3.913 | mV | tt sample 7 | 0.021 | 3.913 | met on the schematic | extracted leaves |
+| output CM error of the static hold phase, which the CM loop's DC gain sets | at least -5, at most 5 | 0.1523 | mV | tt | -0.036759 | 0.1523 | met | extracted leaves |
+| numerical floor of the THD record, its largest bin that holds no harmonic of orders 2 to 9 | at most -95 | -98.57 | dBc | ss_cold | -102 | -98.57 | met on the schematic | extracted leaves |
+| OTA share of the output noise, .noise of the static hold phase integrated from 1 kHz to 10 GHz, 85 C | at most 130 | 119.08 | uV | ff_cold temp=85 | 107.16 | 119.08 | met | estimate on the extracted leaves |
+| flicker noise of the core's and the bias cell's devices from 0.05 Hz to 1 kHz, .noise of the static hold phase, 85 C, included in the noise row | at most 40 | 12.222 | uV | ss_hot temp=85 | 11.337 | 12.222 | met | estimate on the extracted leaves |
+| low-frequency phase of the CM loop gain, near 0 for negative feedback | at least -45, at most 45 | -3.15 | deg | ff_cold | -3.15 | -2.46 | met | extracted leaves |
+| low-frequency phase of the differential loop gain, near 0 for negative feedback | at least -45, at most 45 | -2.65 | deg | ss_cold | -2.65 | -2.4 | met | extracted leaves |
+| OTA DC gain loss from mid-rail to 0.55 V from either rail | at most 3 | 2.286 | dB | ss_hot | 1.373 | 2.286 | met | extracted leaves |
+| OTA DC gain loss from mid-rail to 0.50 V from either rail | at most 6 | 2.95 | dB | ss_hot | 1.736 | 2.95 | met | extracted leaves |
+| OTA differential DC gain at mid-rail | at least 80 | 107.62 | dB | ss_hot | 107.62 | 110.93 | met | extracted leaves |
+| THD of the model's 64-point record of the thd bench's tone, noise off, from the block runs of the same corner | at most -72 | -86.36 | dBc | ss_cold | -100.04 | -86.36 | met on the schematic | model |
+| input TG Ron change over 0.59 V to 2.39 V | at most 8 | 3.2043 | ohm | ss_cold | 3.2043 | 3.2043 | met | extracted leaves |
+| largest distance of the net that carries the TG's well junction from the input over the sweep, phi1e high; a junction on a lone node would read the whole input level | at most 10 | 0.00043963 | mV | ss_hot | 2.6578e-05 | 0.00043963 | met | extracted leaves |
+| phi1e falls this long before phi1 | at least 2, at most 4 | 2.1329 | ns | ff_cold | 2.1329 | 3.4776 | met on the schematic | extracted leaves |
+| non-overlap from phi1 falling to phi2 rising | at least 3, at most 8 | 3.564 | ns | ff_cold | 3.564 | 6.7019 | met on the schematic | extracted leaves |
+| non-overlap from phi2 falling to phi1 rising | at least 3, at most 8 | 3.4397 | ns | ff_cold | 3.4397 | 6.7468 | met on the schematic | extracted leaves |
+| clk falling to phi2 rising, both at half of vdd | at most 16 | 11.331 | ns | ss_hot | 6.4306 | 11.331 | met on the schematic | extracted leaves |
+| phi2 falls this long after clk rises, where the SAR samples | at least 1.5 | 2.0931 | ns | ff_cold | 2.0931 | 3.815 | met on the schematic | extracted leaves |
+| worst 10-90 % edge at the switch gates | at most 1 | 0.60758 | ns | ss_hot | 0.28823 | 0.60758 | met on the schematic | extracted leaves |
+| held differential output error at code 32 after the supply ramp, +0.9 V input, within the bound of the function row; codes 0 and 63 carry their own trim offset of about 20 mV and are printed only | at most 9 | 0.315 | mV | ff_cold | 0.085 | 0.315 | met on the schematic | extracted leaves |
+| supply current over the last clock period after the ramp at each code, from 75 % of the least to 125 % of the greatest quiescent current of the corners (812 to 866 uA on the schematic), which a bias stuck at zero misses | at least 609, at most 1083 | 815.8 | uA | ss_cold | 815.8 | 870.3 | met on the schematic | extracted leaves |
+| least distance of either Cs bottom plate inside the rails, from the fall of phi1e to the end of the hold, full-scale input of each sign | at least 0 | 262.12 | mV | ss_cold | 262.12 | 473.73 | met on the schematic | extracted leaves |
 
 Corners are tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C), ss_cold (2.97 V,
 -20 C) and ff_cold (3.63 V, -20 C). Offset, drift and the trim rows use 20
 fixed-seed mismatch samples at tt.
 
-### The core alone
+### THD against its numerical floor
 
-`signoff/pirsh_core.toml` ended with SIGNOFF PASS in the same run: DRC with
-zero errors, LVS matched, the merged netlist accepted, the planted layout
-fault caught, and its own rows, from the extracted core with Cs, Cf and the SAR's
-4 pF on each output, met at the four corners.
+The thd bench prints the floor of each record, its largest bin that holds
+no harmonic. Every THD of that run lies 6 dB or more above its floor, so
+each is quoted as the circuit's.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| phase margin of the differential loop in hold, the core alone with Cs, Cf and 4 pF per side | at least 60 | 74.79 | deg | ss_cold | 74.79 | 76.59 | met |
-| phase margin of the common-mode loop in hold, the core alone with Cs, Cf and 4 pF per side | at least 55 | 80.19 | deg | ff_cold | 80.19 | 82.45 | met |
+| Corner | THD | Floor | THD above floor | Quoted as the circuit's |
+|---|---|---|---|---|
+| tt | -93.17 dBc | -101.68 dBc | 8.5 dB | yes |
+| ss_hot | -86.04 dBc | -101.07 dBc | 15.0 dB | yes |
+| ss_cold | -87.10 dBc | -98.57 dBc | 11.5 dB | yes |
+| ff_cold | -95.01 dBc | -102.00 dBc | 7.0 dB | yes |
 
-### Extracted core against the schematic
+### The drawn leaves alone
 
-THD and settling are met at every corner on the extracted core. The table
-compares them with the CI run of commit b38d606, the same circuit on the
-schematic with estimated wire loads, and gives the margin of the extracted
-figure to its limit.
+Each leaf has its own configuration of kind analog, with DRC, LVS and the
+rows below on its extracted netlist. In the same CI run the bias and the
+clock generator ended with SIGNOFF PASS, and the core's configuration failed
+its own bench, core_stb, which still injected at the break that the stb
+bench had moved (mended in the next commit, 3c0d929). make stops at the
+first configuration that fails, so the sampler's was not reached. Both were
+then run alone with `signoff run` on the tree of 3c0d929 and ended with
+SIGNOFF PASS, the sampler's planted fault caught, and the core's and the
+sampler's figures below come from those runs.
 
-| Corner | THD, schematic | THD, extracted core | Margin to -72 dBc | Settling, schematic | Settling, extracted core | Margin to 200 ns |
+| Cell | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| pirsh_core | phase margin of the differential loop in hold, the core alone with Cs, Cf and 4 pF per side | at least 60 | 74.79 | deg | ss_cold | 74.79 | 76.59 | met |
+| pirsh_core | phase margin of the common-mode loop in hold, the core alone with Cs, Cf and 4 pF per side | at least 55 | 80.19 | deg | ff_cold | 80.19 | 82.45 | met |
+| pirsh_sampler | input TG Ron change over 0.59 V to 2.39 V, the sampler alone | at most 8 | 3.2043 | ohm | ss_cold | 3.2043 | 3.2043 | met |
+| pirsh_clkgen | non-overlap gaps between phi1 and phi2 at half of vdd, the clock generator alone into its switch loads | at least 3, at most 8 | 3.508 | ns | ff_cold | 3.508 | 7.0101 | met |
+| pirsh_bias | each branch output current with 10 uA into ibias, outputs at 1.2 V and at vdd - 0.8 V, the bias alone | at least 9.5, at most 10.5 | 10.345 | uA | ff_cold | 10.139 | 10.345 | met |
+| pirsh_bias | each branch output current as above with the kit's device mismatch, every sample at tt | at least 9.5, at most 10.5 | 10.37 | uA | tt sample 12 | 10.045 | 10.37 | met |
+
+### Drawn leaves against their schematics
+
+THD and settling are met at every corner. The table compares them with the
+CI run of commit 9837c58, the same circuits with the core extracted and the
+sampler, the clock generator and the bias from their schematics with
+estimated wire loads and a 200 fF stand-in for each switched-well junction.
+
+| Corner | THD, schematic leaves | THD, extracted leaves | Margin to -72 dBc | Settling, schematic leaves | Settling, extracted leaves | Margin to 200 ns |
 |---|---|---|---|---|---|---|
-| tt | -94.31 dBc | -92.07 dBc | 20.1 dB | 92.5 ns | 91.5 ns | 108.5 ns |
-| ss_hot | -90.13 dBc | -90.23 dBc | 18.2 dB | 108.3 ns | 107.3 ns | 92.7 ns |
-| ss_cold | -85.38 dBc | -85.22 dBc | 13.2 dB | 98.0 ns | 97.0 ns | 103.0 ns |
-| ff_cold | -93.79 dBc | -92.74 dBc | 20.7 dB | 79.0 ns | 78.1 ns | 121.9 ns |
+| tt | -92.07 dBc | -93.17 dBc | 21.2 dB | 91.5 ns | 91.8 ns | 108.2 ns |
+| ss_hot | -90.23 dBc | -86.04 dBc | 14.0 dB | 107.3 ns | 107.8 ns | 92.2 ns |
+| ss_cold | -85.22 dBc | -87.10 dBc | 15.1 dB | 97.0 ns | 97.4 ns | 102.6 ns |
+| ff_cold | -92.74 dBc | -95.01 dBc | 23.0 dB | 78.1 ns | 78.2 ns | 121.8 ns |
 
-The worst figures that moved by more than 5 % between the two runs are
-these. The held output CM errors of the transient benches rose from at most
-2.6 mV to at most 3.3 mV (settle at ff_cold), after the clock coupling of
-the first drawn CMFB had taken them to 9.3 mV at tt (design failure 19, a
-THD bench run at tt on that first extracted layout).
-The trim reach fell by 7 to 9 %, to 17.9 mV up and 18.5 mV down at ff_cold
-against 15 mV. The held-sample error of the function row fell from 0.54 to
-0.38 mV. The low-frequency phase of the differential loop gain moved from
--3.6 to -25 deg against a bound of 45 deg, which puts the first pole of the
-loop gain near 2 Hz (its cause was not traced), and that of the CM loop
-from -3.9 to -1.9 deg. The
-drift stretch row rose from 0.22 to 0.30 mV against 2 mV. The start-up time
-at ss_hot fell from 5.6 to 5.1 us, and the bottom-plate margin at ss_cold
-from 245 to 230 mV. The worst figures of noise, power, the phase margins,
-the trimmed offset, the gain rows and the clock rows moved by less than
-5 %.
+The worst THD moved from ss_cold to ss_hot, where it fell by 4.2 dB to
+-86.04 dBc, while ss_cold gained 1.9 dB. The other figures that moved by
+more than 5 % between the two runs are these. The held-sample error of the
+function row rose from 0.34 to 1.25 mV at tt (1.42 mV at ff_cold) against
+9 mV. The extracted sampler couples each summing node to its Cs bottom
+plate by 12.7 fF and to its Cf plate by 10.7 fF, which moves the gain
+Cs/Cf by about 0.05 %, 0.9 mV at full scale. The model's distance from the
+transistors' THD at tt rose from 0.40 to 0.62 dB against 3 dB. The output
+CM errors of the transient benches fell by 13 to 24 % (3.1 to 2.4 mV at
+ff_cold in the function run), and that of the first trim session rose from
+3.2 to 3.9 mV at its worst sample against 5 mV. The low-frequency phase of
+the differential loop gain moved from -25.2 to -2.7 deg, because the stb
+bench now opens that loop at the input pair's gates (design review finding
+23), and that of the CM loop from -1.9 to -3.2 deg. The trimmed offset fell
+from 0.355 to 0.329 mV, the start-up level error from 0.342 to 0.315 mV,
+and the worst switch edge rose from 0.50 to 0.61 ns against 1 ns, with the
+extracted sampler's gates and wiring on the phases. The bottom-plate margin
+at ss_cold rose from 230 to 262 mV. The worst figures of noise, power, the
+phase margins, the trim reach, the gain rows and the other clock rows moved
+by less than 5 %.
 
 ## Layout
 
@@ -230,8 +256,8 @@ trimmed offset from the DAC's bit weights, and the OTA's hold noise. The
 model bench (`bench/model_run.py`) fits its parameters at every corner from
 block runs of that corner and, at tt, runs the thd bench's deck on the
 transistors beside them for the row model_thd. In the CI run of the Results section the model's
-THD at tt, -92.47 dBc, is 0.40 dB from the transistors' -92.07 dBc, against
-the row's 3 dB. Its THD term is the delay of the whole input path against
+THD at tt, -93.79 dBc, is 0.62 dB from the transistors' -93.17 dBc, against
+the row's 3 dB; both have the core, the sampler and the bias extracted. Its THD term is the delay of the whole input path against
 level. THD runs with the tone at bin 3 and with the input TG twice as wide
 showed that this delay sets the THD at tt and ss_cold, and that it comes
 mostly from the junctions on the input node, charged through the 100 ohm
@@ -298,34 +324,32 @@ a newcomer would, and then runs `make check`.
 
 ## Cost of the benches
 
-The cost of each bench was read from the run folders of the same CI run,
+The cost of each bench was read from the run folders of the CI run of the
+Results section (the time from each deck's start to its log's last write),
 with all eight cores busy, so a bench alone runs somewhat faster.
 
-| Bench | Runs | Longest run | Total |
-|---|---|---|---|
-| trim | 20 samples at tt | 3.9 min | 68.4 min |
-| thd | 4 corners | 11.0 min | 36.6 min |
-| startup | 4 corners, 3 codes each | 9.6 min | 32.3 min |
-| model | 4 corners | 8.8 min (tt) | 20.8 min |
-| settle | 4 corners | 2.5 min | 8.5 min |
-| function | 4 corners | 2.2 min | 7.2 min |
-| trimrange | 4 corners | 1.9 min | 6.5 min |
-| plates | 4 corners | 1.4 min | 4.3 min |
-| power | tt | 1.8 min | 1.8 min |
-| swing, clkgen, stb, noise, ron | 4 corners each (ron at ss_cold) | 2.5 min | 12.7 min |
+| Bench | Runs | Longest run | Total | Time-out |
+|---|---|---|---|---|
+| trim | 20 samples at tt | 3.4 min | 62.4 min | 10 min |
+| model | 4 corners | 9.0 min (tt) | 25.0 min | 20 min |
+| thd | 4 corners | 8.5 min (ff_cold) | 32.8 min | 20 min |
+| startup | 4 corners, 3 codes each | 7.7 min (ff_cold) | 30.1 min | 25 min |
+| settle | 4 corners | 1.8 min | 6.9 min | 8 min |
+| function | 4 corners | 1.8 min | 6.7 min | 8 min |
+| swing | 4 corners | 1.9 min | 5.9 min | 5 min |
+| trimrange | 4 corners | 1.4 min | 5.3 min | 8 min |
+| plates | 4 corners | 1.4 min | 5.1 min | 6 min |
+| clkgen | 4 corners | 0.9 min | 3.4 min | 5 min |
+| power | tt | 1.8 min | 1.8 min | 8 min |
+| stb, noise, ron | 4 corners each | 0.7 min | 3.2 min | 5 min |
 
-The model bench's block runs take 4 to 5 minutes at each corner. At tt it
-also runs the thd bench's deck on a second core beside them, which sets its
-8.8 minutes. `make gds` and `make extracted` take about a minute before the
-benches, and `signoff/pirsh_core.toml` (DRC, LVS and the core's own bench)
-about a minute after them. The whole CI run took 28.5 minutes on 8 cores
-(199 CPU-minutes of benches, the second core of the model bench at tt not
-counted), and the Python tests take about five seconds. The same benches
-took 24.6 minutes and 174 CPU-minutes in the CI run of commit 9e5ce7a, and
-33.1 minutes and 236 CPU-minutes in the CI run of commit 7a36158 (documents
-only since 9837c58, the same figures), so the machine's speed moves a whole
-run by several minutes, and on a slow day it passes 30 minutes. The longest
-single run of that slow run was the thd bench at ss_cold, 14.0 minutes.
-The model bench's run at tt starts about 20 minutes into the benches,
-because signoff starts the benches in the order of their rows, and its
-transistor THD run then sets the end of the run.
+The transient benches solve with KLU, which took the thd run at ss_cold
+from 317 to 222 s on the extracted core alone, and run at abstol 1e-10 and
+vntol 1e-5 (design failure 27 and 30). The model bench's block runs take 5
+to 6 minutes at each corner, and at tt its transistor THD run sets its
+9.0 minutes. `make sim` on the fresh clone took about 2 minutes before
+`make check`. That CI run took 28.6 minutes on 8 cores (179 CPU-minutes)
+up to the core's configuration, where it stopped, and no single run took 10
+minutes or more. The sampler's configuration, which it did not reach, took
+about 2 minutes alone with its planted fault, so a whole run comes to about
+30 minutes.
