@@ -351,5 +351,7 @@ to 6 minutes at each corner, and at tt its transistor THD run sets its
 `make check`. That CI run took 28.6 minutes on 8 cores (179 CPU-minutes)
 up to the core's configuration, where it stopped, and no single run took 10
 minutes or more. The sampler's configuration, which it did not reach, took
-about 2 minutes alone with its planted fault, so a whole run comes to about
-30 minutes.
+about 2 minutes alone with its planted fault. The CI run of commit b59b0b7
+(documents only since 3c0d929) then passed every configuration, the
+macro and the four leaves, in 26.6 minutes with the same specification
+table, its longest single run the thd bench at ff_cold, 8.9 minutes.
