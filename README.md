@@ -324,34 +324,33 @@ a newcomer would, and then runs `make check`.
 
 ## Cost of the benches
 
-The cost of each bench was read from the run folders of the CI run of the
-Results section (the time from each deck's start to its log's last write),
-with all eight cores busy, so a bench alone runs somewhat faster.
+The cost of each bench was read from the run folders of the CI run of
+commit b59b0b7 (the time from each deck's start to its log's last write),
+with all eight cores busy, so a bench alone runs somewhat faster. Its
+specification table is the same as that of the Results section.
 
 | Bench | Runs | Longest run | Total | Time-out |
 |---|---|---|---|---|
-| trim | 20 samples at tt | 3.4 min | 62.4 min | 10 min |
-| model | 4 corners | 9.0 min (tt) | 25.0 min | 20 min |
-| thd | 4 corners | 8.5 min (ff_cold) | 32.8 min | 20 min |
-| startup | 4 corners, 3 codes each | 7.7 min (ff_cold) | 30.1 min | 25 min |
-| settle | 4 corners | 1.8 min | 6.9 min | 8 min |
-| function | 4 corners | 1.8 min | 6.7 min | 8 min |
-| swing | 4 corners | 1.9 min | 5.9 min | 5 min |
-| trimrange | 4 corners | 1.4 min | 5.3 min | 8 min |
-| plates | 4 corners | 1.4 min | 5.1 min | 6 min |
-| clkgen | 4 corners | 0.9 min | 3.4 min | 5 min |
+| trim | 20 samples at tt | 3.7 min | 59.1 min | 10 min |
+| model | 4 corners | 7.5 min (tt) | 20.1 min | 20 min |
+| thd | 4 corners | 8.9 min (ff_cold) | 33.4 min | 20 min |
+| startup | 4 corners, 3 codes each | 6.3 min (tt) | 24.5 min | 25 min |
+| settle | 4 corners | 1.9 min | 7.5 min | 8 min |
+| function | 4 corners | 1.6 min | 6.0 min | 8 min |
+| swing | 4 corners | 1.6 min | 5.1 min | 5 min |
+| trimrange | 4 corners | 1.2 min | 4.5 min | 8 min |
+| plates | 4 corners | 1.1 min | 4.4 min | 6 min |
+| clkgen | 4 corners | 0.7 min | 2.7 min | 5 min |
 | power | tt | 1.8 min | 1.8 min | 8 min |
-| stb, noise, ron | 4 corners each | 0.7 min | 3.2 min | 5 min |
+| stb, noise, ron | 4 corners each | 0.8 min | 3.3 min | 5 min |
 
 The transient benches solve with KLU, which took the thd run at ss_cold
 from 317 to 222 s on the extracted core alone, and run at abstol 1e-10 and
-vntol 1e-5 (design failure 27 and 30). The model bench's block runs take 5
-to 6 minutes at each corner, and at tt its transistor THD run sets its
-9.0 minutes. `make sim` on the fresh clone took about 2 minutes before
-`make check`. That CI run took 28.6 minutes on 8 cores (179 CPU-minutes)
-up to the core's configuration, where it stopped, and no single run took 10
-minutes or more. The sampler's configuration, which it did not reach, took
-about 2 minutes alone with its planted fault. The CI run of commit b59b0b7
-(documents only since 3c0d929) then passed every configuration, the
-macro and the four leaves, in 26.6 minutes with the same specification
-table, its longest single run the thd bench at ff_cold, 8.9 minutes.
+vntol 1e-5 (design failures 27 and 30). The model bench's block runs take
+4 to 5 minutes at each corner, and at tt its transistor THD run sets its
+7.5 minutes. That CI run passed every configuration, the macro and the four
+leaves, in 26.6 minutes on 8 cores (175 CPU-minutes), `make sim` on the
+fresh clone included, and no single run took 10 minutes or more. The CI
+run of commit bbf4a8d, whose tables the Results section shows, took 28.6
+minutes up to the core's configuration, where it stopped (see the drawn
+leaves alone).
