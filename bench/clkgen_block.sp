@@ -37,8 +37,16 @@ XCk2b  phi2b   0       cap_cmim  w=11.5u  l=11.5u
 
 .control
 set num_threads=1
-save clk phi1 phi1b phi1e phi2 vdd
+save all
 tran 20p 650n 0 50p uic
+
+* Every node and the flat netlist go to the post script, which holds the
+* nodes to the rails and each transistor's terminal pairs to the supply.
+* ngspice warns that it cuts the kit's long .model lines in the listing,
+* and the post script reads none of them.
+listing e > clkgen_listing.txt
+set filetype=binary
+write clkgen_nodes.raw
 
 let vhalf = vecmax(v(vdd)) * 0.5
 

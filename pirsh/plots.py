@@ -17,7 +17,7 @@ from pirsh.ramp_table import read_figures
 from pirsh.records import code_readings, held_record, hold_windows, lead_in
 from pirsh.settling import settling_time
 from pirsh.trim import CODE_COUNT, REACH_CODES, REACH_HOLDS
-from pirsh.waveform import read_wrdata
+from pirsh.waveform import raw_header, read_wrdata
 
 CORNERS         = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SPECTRUM_CORNER = "tt"
@@ -206,37 +206,11 @@ def read_raw(path):
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     lines = path.read_text().splitlines()
-
-    # header
-    header = {}
-    number = 0
-    while number < len(lines) and lines[number] != "Variables:":
-        key, colon, value = lines[number].partition(":")
-        if not colon:
-            raise PlotError(f"{path}: line {number + 1} is not a header line: {lines[number]!r}")
-        header[key.strip()] = value.strip()
-        number += 1
-    if number == len(lines):
-        raise PlotError(f"{path}: no Variables section")
-    if header.get("Flags") != "real":
-        raise PlotError(f"{path}: flags {header.get('Flags')!r}, a real plot is expected")
     try:
-        count = int(header["No. Variables"])
-        points = int(header["No. Points"])
-    except (KeyError, ValueError):
-        raise PlotError(f"{path}: no variable or point count in the header") from None
-    if count < 2 or points < 1:
-        raise PlotError(f"{path}: {count} variables and {points} points")
-
-    # variables
-    names = []
-    for index in range(count):
-        number += 1
-        fields = lines[number].strip("\t ").split("\t") if number < len(lines) else []
-        if len(fields) < 3 or fields[0] != str(index) or not fields[1].strip():
-            raise PlotError(f"{path}: line {number + 1} is not variable {index}")
-        names.append(fields[1])
-    number += 1
+        names, points, number = raw_header(lines, path)
+    except ValueError as error:
+        raise PlotError(str(error)) from None
+    count = len(names)
     if number >= len(lines) or lines[number] != "Values:":
         raise PlotError(f"{path}: no Values section after {count} variables")
 

@@ -108,3 +108,76 @@ def sample_at(t, v, times):
     if np.any(times < t[0]) or np.any(times > t[-1]):
         raise ValueError(f"sample times outside the record [{t[0]:g}, {t[-1]:g}] s")
     return np.interp(times, t, v)
+
+
+def raw_header(lines, path):
+    """Vector names and point count from the header lines of an ngspice raw file.
+
+    Returns the names in file order, repeats kept, the number of points and
+    the index of the first line after the variables.
+    """
+    header = {}
+    number = 0
+    while number < len(lines) and lines[number] != "Variables:":
+        key, colon, value = lines[number].partition(":")
+        if not colon:
+            raise ValueError(f"{path}: line {number + 1} is not a header line: {lines[number]!r}")
+        header[key.strip()] = value.strip()
+        number += 1
+    if number == len(lines):
+        raise ValueError(f"{path}: no Variables section")
+    if header.get("Flags") != "real":
+        raise ValueError(f"{path}: flags {header.get('Flags')!r}, a real plot is expected")
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError(f"{path}: no variable or point count in the header") from None
+    if count < 2 or points < 1:
+        raise ValueError(f"{path}: {count} variables and {points} points")
+
+    names = []
+    for index in range(count):
+        number += 1
+        fields = lines[number].strip("\t ").split("\t") if number < len(lines) else []
+        if len(fields) < 3 or fields[0] != str(index) or not fields[1].strip():
+            raise ValueError(f"{path}: line {number + 1} is not variable {index}")
+        names.append(fields[1])
+    return names, points, number + 1
+
+
+def read_raw_binary(path):
+    """Read an ngspice binary raw file of one real plot (set filetype=binary).
+
+    Returns a dict from vector name (as in the Variables section, e.g.
+    "v(outp)") to a numpy array, the scale first.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    content = path.read_bytes()
+    marker = b"Binary:\n"
+    split = content.find(marker)
+    if split < 0:
+        raise ValueError(f"{path}: no Binary section (set filetype=binary)")
+    try:
+        lines = content[:split].decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise ValueError(f"{path}: header is not text") from None
+    names, points, end = raw_header(lines, path)
+    if end != len(lines):
+        raise ValueError(f"{path}: {len(lines) - end} lines after the variables")
+    if len(set(names)) != len(names):
+        raise ValueError(f"{path}: repeated vector names")
+
+    # values, one float64 for each variable of each point
+    count = len(names)
+    body = content[split + len(marker):]
+    if len(body) != 8 * count * points:
+        raise ValueError(f"{path}: {len(body)} bytes of values, {8 * count * points} expected")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: {names[0]} does not increase")
+    return {name: data[:, column].copy() for column, name in enumerate(names)}

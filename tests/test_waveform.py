@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pirsh.waveform import crossings, read_wrdata, sample_at
+from pirsh.waveform import crossings, read_raw_binary, read_wrdata, sample_at
 
 CASES = Path(__file__).parent / "cases"
 
@@ -78,6 +78,71 @@ def test_names_kept_as_written(tmp_path):
     assert "v(outp)" in data
     with pytest.raises(ValueError):
         read_wrdata(write(tmp_path, GOOD), ["V(OUTP)"])
+
+
+# ----------------------------------------------------------------------------
+# binary raw reader
+# ----------------------------------------------------------------------------
+
+# ngspice-45's binary raw of a 1 V step into 1 kohm and 1 pF (tests/cases/rc_step.sp).
+def test_reads_ngspice_binary_raw():
+    data = read_raw_binary(CASES / "rc_step_binary.raw")
+    assert list(data) == ["time", "v(in)", "v(out)"]
+    assert data["time"][-1] == pytest.approx(3e-9)
+    assert np.interp(1e-9, data["time"], data["v(out)"]) == pytest.approx(1 - np.exp(-1), rel=0.01)
+    assert np.interp(2e-9, data["time"], data["v(in)"]) == pytest.approx(1.0)
+
+
+def raw(tmp_path, values, names=("time", "v(a)"), flags="real", points=None, tail=b""):
+    values = np.asarray(values, dtype="<f8")
+    lines = ["Title: test", "Flags: " + flags, f"No. Variables: {len(names)}",
+             f"No. Points: {len(values) if points is None else points}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path = tmp_path / "trace.raw"
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + values.tobytes() + tail)
+    return path
+
+
+def test_binary_values_in_place(tmp_path):
+    data = read_raw_binary(raw(tmp_path, [[0, 1.5], [1e-9, -2.5], [2e-9, 3.0]]))
+    assert list(data["v(a)"]) == [1.5, -2.5, 3.0]
+    assert list(data["time"]) == [0, 1e-9, 2e-9]
+
+
+BINARY = {
+    "complex":        ({"flags": "complex"}, "real plot"),
+    "count":          ({"points": 4}, "bytes"),
+    "extra bytes":    ({"tail": b"\0" * 8}, "bytes"),
+    "repeated name":  ({"names": ("time", "v(a)", "v(a)")}, "repeated"),
+}
+
+
+@pytest.mark.parametrize("name", BINARY)
+def test_garbled_binary_raises(tmp_path, name):
+    options, message = BINARY[name]
+    columns = len(options.get("names", ("time", "v(a)")))
+    values = [[k * 1e-9] + [0.5] * (columns - 1) for k in range(3)]
+    with pytest.raises(ValueError, match=message):
+        read_raw_binary(raw(tmp_path, values, **options))
+
+
+def test_binary_nan_and_backwards_time_raise(tmp_path):
+    with pytest.raises(ValueError, match="finite"):
+        read_raw_binary(raw(tmp_path, [[0, 1], [1e-9, np.nan]]))
+    with pytest.raises(ValueError, match="increase"):
+        read_raw_binary(raw(tmp_path, [[0, 1], [2e-9, 1], [1e-9, 1]]))
+
+
+def test_binary_without_sections_raises(tmp_path):
+    path = tmp_path / "text.raw"
+    path.write_text("Title: test\nValues:\n 0 0\n")
+    with pytest.raises(ValueError, match="Binary"):
+        read_raw_binary(path)
+    path.write_bytes(b"Title: test\nFlags: real\nBinary:\n")
+    with pytest.raises(ValueError, match="Variables"):
+        read_raw_binary(path)
+    with pytest.raises(ValueError, match="no such file"):
+        read_raw_binary(tmp_path / "absent.raw")
 
 
 # ----------------------------------------------------------------------------

@@ -202,14 +202,15 @@ follows.
 
 Each leaf has a configuration of kind analog in signoff/ that runs DRC
 with the kit's KLayout deck (density and antenna rules are not run), LVS
-of Magic's extraction against the schematic, and one row on that block
-alone, at the four corners of the macro.
+of Magic's extraction against the schematic, and its own rows on that
+block alone, at the four corners of the macro. The clock generator's also
+run at ff with 3.63 V and 85 C, where its edges are fastest.
 
 | Configuration | Its own rows |
 |---|---|
 | `signoff/pirsh_core.toml` | hold-loop phase margins of the core alone with Cs, Cf and 4 pF on each output |
 | `signoff/pirsh_sampler.toml` | Ron flatness of the input TG at ss_cold |
-| `signoff/pirsh_clkgen.toml` | the two non-overlap gaps into the sampler's and the core's switch loads |
+| `signoff/pirsh_clkgen.toml` | the two non-overlap gaps into the sampler's and the core's switch loads, and on the same run the greatest excursion of any of its nodes beyond a rail (0.5 V at most) and the largest voltage across any terminal pair of any of its transistors (3.99 V at most, the 3.63 V top of the supply plus 10 % for switching edges), both from ngspice's expanded listing and every node of the run |
 | `signoff/pirsh_bias.toml` | every branch current at two output levels, and with the kit's mismatch over 20 samples |
 
 Magic writes every finger as a device of its own. `make extracted` merges
@@ -317,7 +318,7 @@ a newcomer would, and then runs `make check`.
 | circuit/ | one subcircuit a file, with the top level pirsh.sp |
 | bench/ | ngspice decks, their include files, and the scripts a bench runs after its deck |
 | layout/ | one KLayout script a drawn cell, their shared drawing helpers, the layer-by-layer XOR of two GDS files and the script of the pictures |
-| pirsh/ | Python: spectrum, settling, loop gain and held-sample measurements, the production trim procedure, the merging of the extracted netlists and the sampler's well junctions, the behavioural model and the records and plots made from it |
+| pirsh/ | Python: spectrum, settling, loop gain, held-sample, rail-excursion and device-voltage measurements, the production trim procedure, the merging of the extracted netlists and the sampler's well junctions, the behavioural model and the records and plots made from it |
 | tests/ | tests of the Python, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configuration of the macro and one of each drawn leaf, the copy of the locked limits, and the open list |
 | doc/ | the datasheet with its generated tables and plots, the design review table, the notes on design failures, the corner-crossing results and the picture of the drawn core |
