@@ -435,9 +435,10 @@ below gives each cell's size and how it is matched.
        plate dummy in a switched well of 619 um2, a free place beside each
        TG for a second input pair; phases split at the centre line
    * - pirsh_clkgen
-     - 89.00 by 65.00 um
+     - 76.70 by 87.00 um
      - phase drivers along the edge that faces the sampler, phi1 and phi1b
-       side by side at its centre with output lines of equal length
+       side by side at its centre with output lines of equal length; the
+       gates below them and the four RC delays along the opposite edge
    * - pirsh_bias
      - 99.00 by 14.20 um
      - the four legs as D 1 2 3 0 0 3 2 1 D with shorted dummies at the ends

@@ -343,3 +343,52 @@ preprocessed copy of one of its modules under a fixed name in the temporary
 folder and removes it once loaded, and the two faults that rebuild the
 layouts ran at the same time, so one build found the file gone. Each GDS
 build now has a temporary folder of its own.
+
+32. Clock generator nodes beyond the rails
+==========================================
+
+The clock generator drove its own nodes up to 0.9 V above vdd and 1.2 V
+below vss on every clock edge, and put up to 4.85 V across the PMOS whose
+gate is samplefb (clkgen_block on the extracted clock generator, ff at
+3.63 V and 85 C). Two causes lay in the delay and feedback paths. The
+long-channel delay inverters (L 2 to 3.5 um, 1 um NMOS and 2.5 um PMOS) had
+more gate area than their load, so a fast input edge coupled through their
+own channel into an output that the weak device held only slowly. And each
+delayed input drove the series PMOS at the output of a NOR gate. When the
+gate's output fell, that PMOS's channel fell with it and threw samplefb,
+late and holdfb below vss, which their small inverters could not hold. No
+bench looked at an internal node, and the 0.36 V swing of samplefb above
+vdd that was seen when the extracted cell stopped ngspice (failure 30) had
+been taken for a simulator matter.
+
+Each delay is now an RC of rppd and cap_cmim between minimum-length
+inverters, and each delayed input comes from a buffer with a 4 or 6 um
+NMOS. Two variants were tried on the schematic first. With the delayed
+inputs moved to the PMOS at vdd, no input was kicked, but the NOR's middle
+node floated 0.38 V above vdd once both PMOS were off, which put 4.00 V
+across the output PMOS at ff_cold. Skewed buffers with a 6 um NMOS and a
+2.5 um PMOS held the inputs as well, but their low threshold shortened the
+sample-to-hold gap by 1.6 ns. The clkgen_block
+bench now saves every node and the expanded netlist and holds the excursion
+of every node and the voltage across every terminal pair, at the four
+corners and at ff with 3.63 V and 85 C. The extracted clock generator reads
+at most 0.12 V beyond a rail and 3.75 V across a device (signoff run of
+signoff/pirsh_clkgen.toml on the repaired tree).
+
+33. Macro transients stopped after the clock generator's repair
+===============================================================
+
+With the repaired clock generator's schematic in the macro, the function,
+thd, power, trimrange and startup benches stopped at tt with a time step
+too small about 6 ns after a rising clk edge, while the sampler floats in
+the non-overlap gap. Each delay ends in a slow RC ramp that lets the time
+step grow to 0.8 ns before the next inverter snaps, and at the default
+charge tolerance of 1e-14 C the first 0.2 V of that edge on a few fF
+passes the truncation-error test unseen. Changing the delay stages moved
+the failure to another edge of the clock, and the default solver, a larger
+abstol or vntol, more Newton iterations and a 1 Tohm shunt did not help. A
+maximum step of 0.5 ns, reltol 1e-4, trtol 1, backward Euler and chgtol
+1e-16 or 1e-15 all let the power deck through. The transient benches now
+run at chgtol 1e-15, the cheapest of those. At tt, run seven at once on
+eight cores, function, thd, trimrange, startup, power, settle and plates
+then went through in 0.9 to 6.9 minutes each.

@@ -13,31 +13,31 @@ from drawing import Drawing, Mos, write
 # ----------------------------------------------------------------------------
 # Two bands, each a ptap, an NMOS row with its gates on top, a channel of
 # Metal2 tracks, a PMOS row with its gates below and an ntap. The logic band
-# sits at the bottom and the phase drivers in the band along the top edge.
-# Inter-band nets rise on Metal3 in the gaps between columns and jog on
-# Metal4 between the bands.
+# sits above the RC band along the bottom edge, and the phase drivers in the
+# band along the top edge. Inter-band nets rise on Metal3 in the gaps
+# between columns and jog on Metal4 between the bands.
 
 CLK_BAR         = 5.0       # vdd bar on the left edge, vss bar on the right
 CLK_GAP         = 1.4       # between columns
 CLK_PIN         = 2.0       # pin height on both edges
-CLK_HEIGHT      = 65.0
+CLK_HEIGHT      = 87.0
 CLK_LEFT        = 7.4       # first logic column, after the phi2b drop
-CLK_JOGS        = (24.6, 25.2, 25.8, 26.4, 27.0)      # Metal4 rows between the bands
+CLK_JOGS        = (46.6, 47.2, 47.8, 48.4, 49.0)      # Metal4 rows between the bands
 
 # active bottoms of the taps and the NMOS row, top of the PMOS row
 CLK_LOGIC = {
-    "ptap":     3.0,
-    "nmos":     4.8,
-    "pmos_top": 24.4,
-    "ntap":     25.3,
-    "tracks":   (10.0, 10.8, 11.6, 12.4, 13.2),
+    "ptap":     25.0,
+    "nmos":     26.8,
+    "pmos_top": 46.4,
+    "ntap":     47.3,
+    "tracks":   (32.0, 32.8, 33.6, 34.4, 35.2),
 }
 CLK_DRIVE = {
-    "ptap":     27.4,
-    "nmos":     29.2,
-    "pmos_top": 59.7,
-    "ntap":     60.6,
-    "tracks":   (40.4, 41.2, 42.0, 42.8, 43.6),
+    "ptap":     49.4,
+    "nmos":     51.2,
+    "pmos_top": 81.7,
+    "ntap":     82.6,
+    "tracks":   (62.4, 63.2, 64.0, 64.8, 65.6),
 }
 
 # Phase lines rise from the NMOS drain bars to the top edge. The widths follow
@@ -52,11 +52,24 @@ CLK_LINES = {
 }
 CLK_SPLIT       = 0.3       # phi1 and phi1b lines, each this far off the centre
 
-# delay capacitor and resistor, at the right end of the logic band
-CLK_CAP_SIDE    = 16.0
-CLK_CAP_Y       = 14.0
-CLK_RES_LENGTH  = 13.0
-CLK_RES_Y       = 7.05      # upper edge of the rotated bar
+# RC band: two rows of resistors along the bottom edge, the capacitors in a
+# row over them, each capacitor's top-plate via above it, and Metal4 rows
+# that join both to the logic band's risers.
+CLK_RES_ROWS    = (1.6, 3.6)        # upper edges of the rotated bars
+CLK_CAP_Y       = 5.0
+CLK_CAP_GAP     = 2.0
+CLK_PLATE_Y     = 22.3              # clear of the tallest capacitor's plate
+CLK_RC_JOGS     = (23.0, 23.6, 24.2, 24.8)
+
+# Delays: driver net, slow net, resistor length, capacitor side, resistor row,
+# left end of the resistor, gap of the slow net's riser into the logic band.
+# The capacitors sit left to right in this order.
+CLK_RC = [
+    ("holdfb1", "holdfbslow",   26.0, 14.0, 0, 7.0,  1),
+    ("clkd1",   "clkdslow",     13.0, 12.0, 1, 21.0, 7),
+    ("phi1",    "samplefbslow", 26.0, 16.0, 0, 37.2, 10),
+    ("late1",   "lateslow",     13.0, 14.5, 1, 52.0, 14),
+]
 
 # ----------------------------------------------------------------------------
 # Columns, left to right
@@ -67,20 +80,22 @@ CLK_RES_Y       = 7.05      # upper edge of the rotated bar
 # clear those of b.
 
 CLK_LOGIC_COLUMNS = [
-    ("Xg1",  "inv", (1.0, 2.8, 1), (2.5, 2.8, 1), "phi2b", "holdfb1"),
-    ("Xg2",  "inv", (1.0, 2.8, 1), (2.5, 2.8, 1), "holdfb1", "holdfb2"),
-    ("Xg3",  "inv", (1.0, 2.8, 1), (2.5, 2.8, 1), "holdfb2", "holdfb"),
+    ("Xg1",  "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "phi2b", "holdfb1"),
+    ("Xg2",  "inv", (1.0, 0.45, 1), (2.5, 0.4, 1), "holdfbslow", "holdfb2"),
+    ("Xg3",  "inv", (4.0, 0.45, 1), (10.0, 0.4, 1), "holdfb2", "holdfb"),
     ("Xsg",  "nor", 2.0, 10.0, 1, "clkn", "holdfb", "early"),
     ("Xin1", "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "clk", "clkn"),
     ("Xin2", "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "clkn", "clkp"),
-    ("Xck1", "inv", (1.0, 2.0, 1), (2.5, 2.0, 1), "clkp", "clkd1"),
-    ("Xck2", "inv", (1.0, 2.0, 1), (2.5, 2.0, 1), "clkd1", "clkd"),
+    ("Xck1", "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "clkp", "clkd1"),
+    ("Xck2", "inv", (2.0, 0.45, 1), (5.0, 0.4, 1), "clkdslow", "clkd"),
     ("Xhg",  "nor", 4.0, 10.0, 2, "clkd", "samplefb", "hold"),
-    ("Xf2",  "inv", (1.0, 3.5, 1), (2.5, 3.5, 1), "samplefb1", "samplefb"),
-    ("Xf1",  "inv", (1.0, 3.5, 1), (2.5, 3.5, 1), "phi1", "samplefb1"),
+    ("Xf2",  "inv", (3.0, 0.45, 2), (7.5, 0.4, 2), "samplefb1", "samplefb"),
+    ("Xf1",  "inv", (1.0, 0.45, 1), (2.5, 0.4, 1), "samplefbslow", "samplefb1"),
     ("Xsn",  "nor", 4.0, 10.0, 2, "early", "late", "samplen"),
-    ("Xl2",  "inv", (1.0, 0.45, 1), (2.5, 0.4, 1), "lateslow", "late"),
-    ("Xl1",  "inv", (4.0, 0.45, 1), (10.0, 0.4, 2), "early", "late1"),
+    ("Xl3",  "inv", (3.0, 0.45, 2), (7.5, 0.4, 2), "late2", "late"),
+    ("Xl2",  "inv", (1.0, 0.45, 1), (2.5, 0.4, 1), "lateslow", "late2"),
+    ("Xl1",  "inv", (4.0, 0.45, 1), (10.0, 0.4, 1), "late0", "late1"),
+    ("Xl0",  "inv", (1.0, 0.45, 1), (2.5, 0.4, 1), "early", "late0"),
 ]
 
 # Drivers from the centre outwards; the left list runs right to left.
@@ -106,9 +121,9 @@ CLK_DRIVE_RIGHT = [
 
 # channel track of each net, 0 the lowest
 CLK_LOGIC_TRACKS = {
-    "phi2b": 0, "holdfb1": 1, "holdfb2": 0, "holdfb": 1, "clkn": 2, "clk": 0,
-    "clkp": 1, "clkd1": 0, "clkd": 1, "samplefb": 0, "samplefb1": 1, "phi1": 0,
-    "early": 4, "late": 2, "lateslow": 3, "late1": 1,
+    "phi2b": 0, "holdfbslow": 1, "holdfb2": 0, "holdfb": 1, "clkn": 2, "clk": 0,
+    "clkp": 1, "clkdslow": 0, "clkd": 1, "samplefb": 0, "samplefb1": 1,
+    "samplefbslow": 0, "early": 4, "late": 2, "late2": 1, "lateslow": 3, "late0": 1,
 }
 CLK_DRIVE_TRACKS = {
     "hold": 4, "early": 3, "samplen": 2,
@@ -117,18 +132,25 @@ CLK_DRIVE_TRACKS = {
 }
 
 # Inter-band nets: source band, gap in the other band (gap k lies left of
-# column k, None takes the gap nearest the source), Metal4 jog row.
+# column k), Metal4 jog row. The driver band's gap 9 lies between the phi1
+# and phi1b lines, so no net rises there.
 CLK_CROSSINGS = {
     "phi2b":   ("drive", 0, 0),
-    "early":   ("logic", None, 1),
-    "hold":    ("logic", None, 2),
-    "samplen": ("logic", None, 3),
-    "phi1":    ("drive", 11, 4),
+    "early":   ("logic", 3, 1),
+    "hold":    ("logic", 8, 2),
+    "samplen": ("logic", 10, 3),
 }
+CLK_PHI1_GAP = 11           # phi1 drops through the logic band to its resistor
 
 
 def clk_span(fingers, length):
     return fingers * (length + Mos.SD) + 0.30
+
+
+def clk_reach(columns):
+    """Distance from the centre line to the far edge of one side's drivers."""
+    spans = [max(clk_span(n[2], n[1]), clk_span(p[2], p[1])) for _, _, n, p, _, _ in columns]
+    return CLK_SPLIT + sum(spans) + CLK_GAP * (len(spans) - 1)
 
 
 # ----------------------------------------------------------------------------
@@ -288,6 +310,69 @@ class ClkBand:
 
 
 # ----------------------------------------------------------------------------
+# RC band
+# ----------------------------------------------------------------------------
+class ClkRc:
+    """Metal3 drops and Metal4 rows that join the RC band to the logic band."""
+
+    def __init__(self, drawing, cell):
+        self.d, self.cell = drawing, cell
+        self.drops = []         # (x, low, high, net) on Metal3
+        self.spans = []         # (net, y, low, high) on the Metal4 rows
+
+    def drop(self, net, x, y1, y2):
+        self.d.vwire(self.cell, "m3", x, y1, y2)
+        self.drops.append((x, min(y1, y2), max(y1, y2), net))
+
+    def row(self, net, low, high):
+        for y in CLK_RC_JOGS:
+            taken = [(a, b) for other, row, a, b in self.spans if row == y and other != net]
+            if all(high + 0.8 < a or b + 0.8 < low for a, b in taken):
+                self.spans.append((net, y, low, high))
+                return y
+        raise ValueError(f"no Metal4 row free for {net} from x {low:.2f} to {high:.2f}")
+
+    def link(self, net, points):
+        """A drop from each (x, y) to one Metal4 row, joined along it."""
+        xs = [x for x, _ in points]
+        y_row = self.row(net, min(xs), max(xs))
+        for x, y in points:
+            self.drop(net, x, y, y_row)
+            self.d.via(self.cell, x, y_row, "m3", "m4")
+        self.d.hwire(self.cell, "m4", y_row, min(xs), max(xs))
+
+    def check(self):
+        for k, (x, low, high, net) in enumerate(self.drops):
+            for x_other, o_low, o_high, other in self.drops[k + 1:]:
+                if other != net and abs(x - x_other) < 0.8 and low < o_high + 0.5 \
+                        and o_low < high + 0.5:
+                    raise ValueError(f"drops of {net} and {other} meet at x {x:.2f}")
+
+
+def clk_resistor(d, cell, length, row, left):
+    """A rotated rppd with a Metal3 landing above each end; returns the landings."""
+    y_bar = CLK_RES_ROWS[row]
+    d.place(cell, d.pcell("rppd", w="0.5u", l=f"{length:.1f}u", b="0"), left, y_bar, rotate=270)
+    y_via = y_bar + 0.65
+    ends = []
+    for x in (left - 0.28, left + length + 0.28):
+        d.box(cell, "m1", x - 0.15, y_bar - 0.48, x + 0.15, y_via + 0.15)
+        d.via(cell, x, y_via, "m1", "m3")
+        ends.append((x, y_via))
+    return ends
+
+
+def clk_capacitor(d, cell, side, x):
+    """A cap_cmim with its top plate brought to a Metal3 landing above it."""
+    d.place(cell, d.pcell("cmim", w=f"{side:g}u", l=f"{side:g}u"), x, CLK_CAP_Y)
+    x_plate = round(x + side / 2, 2)
+    d.via(cell, x_plate, CLK_PLATE_Y, "m3", "topm1")
+    d.box(cell, "topm1", x_plate - 0.82, CLK_CAP_Y + side - 1.5, x_plate + 0.82,
+          CLK_PLATE_Y + 0.82)
+    return x_plate, CLK_PLATE_Y
+
+
+# ----------------------------------------------------------------------------
 # Supplies
 # ----------------------------------------------------------------------------
 def clk_rail(d, cell, y_tap, x_tap, x_bar, bar, low, high):
@@ -337,26 +422,28 @@ def draw_clkgen(drawing):
     logic_right = logic.columns[-1][1]
     logic.wells(CLK_LEFT, logic_right)
 
-    # RC delay of the falling edge of phi1
-    res_x = logic_right + 2.5
-    resistor = d.pcell("rppd", w="0.5u", l=f"{CLK_RES_LENGTH:.1f}u", b="0")
-    d.place(cell, resistor, res_x, CLK_RES_Y, rotate=270)
-    pad_y = CLK_RES_Y - 0.25
-    for x_pad, net in ((res_x - 0.28, "late1"), (res_x + CLK_RES_LENGTH + 0.28, "lateslow")):
-        y_track = logic.track(net)
-        d.box(cell, "m1", x_pad - 0.15, pad_y - 0.23, x_pad + 0.15, y_track + 0.1)
-        d.via(cell, x_pad, y_track, "m1", "m2")
-        logic.reach(net, x_pad)
-
-    cap_x = res_x
-    capacitor = d.pcell("cmim", w=f"{CLK_CAP_SIDE:.0f}u", l=f"{CLK_CAP_SIDE:.0f}u")
-    d.place(cell, capacitor, cap_x, CLK_CAP_Y)
-    plate_x = cap_x + 4.0
-    y_plate = logic.track("lateslow")
-    d.via(cell, plate_x, y_plate, "m2", "topm1")
-    d.box(cell, "topm1", plate_x - 0.82, y_plate - 0.82, plate_x + 0.82, CLK_CAP_Y + 1.5)
-    logic.reach("lateslow", plate_x)
-    width = math.ceil((cap_x + CLK_CAP_SIDE + 1.6 + CLK_BAR) * 10) / 10
+    # ------------------------------------------------------------------------
+    # RC band
+    # ------------------------------------------------------------------------
+    rc = ClkRc(d, cell)
+    links = []
+    cap_x = CLK_LEFT - 0.4
+    for driver, slow, length, side, row, left, gap in CLK_RC:
+        (x_in, y_in), (x_out, y_out) = clk_resistor(d, cell, length, row, left)
+        plate = clk_capacitor(d, cell, side, cap_x)
+        x_gap = logic.gap(gap)
+        d.via(cell, x_gap, logic.track(slow), "m2", "m3")
+        logic.reach(slow, x_gap)
+        links.append((slow, [(x_out, y_out), plate, (x_gap, logic.track(slow))]))
+        if driver in logic.outputs:
+            links.append((driver, [(x_in, y_in), logic.outputs[driver]]))
+        else:
+            links.append((driver, [(x_in, y_in)]))       # phi1, joined from the driver band
+        cap_x += side + CLK_CAP_GAP
+    rc_right = max(cap_x - CLK_CAP_GAP + 0.6, max(left + length + 0.5
+                                                    for _, _, length, _, _, left, _ in CLK_RC))
+    reach = max(clk_reach(CLK_DRIVE_LEFT), clk_reach(CLK_DRIVE_RIGHT))
+    width = math.ceil(max(rc_right + 1.6 + CLK_BAR, 2 * (reach + 1.6 + CLK_BAR)) * 10) / 10
 
     # ------------------------------------------------------------------------
     # Driver band, phi1 and phi1b at the centre
@@ -387,15 +474,13 @@ def draw_clkgen(drawing):
     # ------------------------------------------------------------------------
     bands = {"logic": logic, "drive": drive}
     risers = []
-    for net, (source, gap, row) in CLK_CROSSINGS.items():
+    crossings = dict(CLK_CROSSINGS, phi1=("drive", CLK_PHI1_GAP, 4))
+    for net, (source, gap, row) in crossings.items():
         origin = bands[source]
         target = drive if source == "logic" else logic
         x_from, y_from = origin.outputs[net]
-        if gap is None:
-            gap = min(range(1, len(target.columns)), key=lambda k: abs(target.gap(k) - x_from))
         x_to = target.gap(gap)
         y_jog = CLK_JOGS[row]
-        y_to = target.track(net)
         if source == "logic":
             d.box(cell, "m3", x_from - 0.15, y_from, x_from + 0.15, y_jog + 0.15)
         else:
@@ -403,17 +488,26 @@ def draw_clkgen(drawing):
         d.via(cell, x_from, y_jog, "m3", "m4")
         d.via(cell, x_to, y_jog, "m3", "m4")
         d.hwire(cell, "m4", y_jog, x_from, x_to)
+        risers.append((x_to if source == "logic" else x_from, 0.15))
+        if net == "phi1":
+            dict(links)["phi1"].append((x_to, y_jog))
+            continue
+        y_to = target.track(net)
         d.vwire(cell, "m3", x_to, y_jog, y_to)
         d.via(cell, x_to, y_to, "m2", "m3")
         target.reach(net, x_to)
-        risers.append((x_to if source == "logic" else x_from, 0.15))
+
+    # RC nets, each down to a Metal4 row of the RC band and along it
+    for net, points in links:
+        rc.link(net, points)
 
     # clk from the bottom edge
     clk_x = logic.gap(4)
     d.box(cell, "m3", clk_x - 0.5, 0.0, clk_x + 0.5, CLK_PIN)
-    d.vwire(cell, "m3", clk_x, CLK_PIN, logic.track("clk"))
+    rc.drop("clk", clk_x, CLK_PIN, logic.track("clk"))
     d.via(cell, clk_x, logic.track("clk"), "m2", "m3")
     logic.reach("clk", clk_x)
+    rc.check()
 
     logic.tracks()
     drive.tracks()
@@ -444,9 +538,9 @@ def draw_clkgen(drawing):
     clk_overlay(d, cell, drive_taps, vdd_bar, CLK_BAR,
                 CLK_DRIVE["ntap"] - 0.2, top - 0.1, lines)
 
-    # capacitor bottom plate onto the vss bar
-    d.box(cell, "m5", cap_x + CLK_CAP_SIDE, CLK_CAP_Y + 2.0, vss_bar[1], CLK_CAP_Y + 14.0)
-    d.via(cell, (vss_bar[0] + vss_bar[1]) / 2, CLK_CAP_Y + 8.0, "m3", "m5", columns=8, rows=8)
+    # capacitor bottom plates joined onto the vss bar
+    d.box(cell, "m5", CLK_LEFT, CLK_CAP_Y + 2.0, vss_bar[1], CLK_CAP_Y + 10.0)
+    d.via(cell, (vss_bar[0] + vss_bar[1]) / 2, CLK_CAP_Y + 6.0, "m3", "m5", columns=8, rows=8)
 
     # ------------------------------------------------------------------------
     # Pins and boundary

@@ -179,7 +179,7 @@ is never committed. Every port is a Metal3 pin on the cell's edge.
 |---|---|---|
 | pirsh_core | `layout/pirsh_core.py`, which places `pirsh_ota.py`, `pirsh_cmfb.py`, `pirsh_trim.py` and `pirsh_corebias.py` in a row under a channel of Metal4 tracks | 373.75 um by 196.80 um |
 | pirsh_sampler | `layout/pirsh_sampler.py` | 270.00 um by 300.00 um |
-| pirsh_clkgen | `layout/pirsh_clkgen.py` | 89.00 um by 65.00 um |
+| pirsh_clkgen | `layout/pirsh_clkgen.py` | 76.70 um by 87.00 um |
 | pirsh_bias | `layout/pirsh_bias.py` | 99.00 um by 14.20 um |
 
 ![pirsh_core as drawn](doc/pirsh_core.png)
@@ -197,7 +197,7 @@ follows.
 | pirsh_corebias | each replica beside the device it copies, in the same orientation |
 | pirsh_cmfb | the sense and refresh capacitors as a 2 by 2 group mirrored about the centre line; the switch chain mirrored so that both sides see the same charge injection; the slow pair as A B B A A B B A in its own well |
 | pirsh_sampler | Cs and Cf of both sides as 16 units of 1 pF in a 6 by 6 array whose outer ring is dummies on vss; each side's four Cs and four Cf units on one centroid, the n half the mirror of the p half; the two input TGs mirrored about the centre line on the bottom edge, each PMOS and its plate dummy in a switched well of its own of 619 um2, with a free place beside each TG for a second input pair; the phases split at the centre line onto equal halves, and no clock line beside a summing node or a bottom plate |
-| pirsh_clkgen | the phase drivers along the top edge, which faces the sampler, each next to its pin; phi1 and phi1b pins side by side at the centre, their output lines of equal length side by side; the gates and the RC delay in a band below |
+| pirsh_clkgen | the phase drivers along the top edge, which faces the sampler, each next to its pin; phi1 and phi1b pins side by side at the centre, their output lines of equal length side by side; the gates in a band below them, and the four RC delays in a band along the bottom edge, each cap_cmim over the rppd resistors |
 | pirsh_bias | the four legs in ten columns, D 1 2 3 0 0 3 2 1 D, each leg split into two fingers about the centre with shorted dummies at the ends |
 
 Each leaf has a configuration of kind analog in signoff/ that runs DRC
@@ -346,8 +346,8 @@ specification table is the same as that of the Results section.
 | stb, noise, ron | 4 corners each | 0.8 min | 3.3 min | 5 min |
 
 The transient benches solve with KLU, which took the thd run at ss_cold
-from 317 to 222 s on the extracted core alone, and run at abstol 1e-10 and
-vntol 1e-5 (design failures 27 and 30). The model bench's block runs take
+from 317 to 222 s on the extracted core alone, and run at abstol 1e-10,
+vntol 1e-5 and chgtol 1e-15 (design failures 27, 30 and 33). The model bench's block runs take
 4 to 5 minutes at each corner, and at tt its transistor THD run sets its
 7.5 minutes. That CI run passed every configuration, the macro and the four
 leaves, in 26.6 minutes on 8 cores (175 CPU-minutes), `make sim` on the
