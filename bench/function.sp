@@ -37,7 +37,7 @@ Einn    inns   vcmsrc dif    0      -0.5
 Rinp    inps   inp    100
 Rinn    inns   inn    100
 
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16 klu
 .control
 set num_threads=1
 set wr_singlescale

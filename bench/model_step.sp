@@ -49,7 +49,7 @@ Rt2     t2     trim2  1k
 Rt1     t1     trim1  1k
 Rt0     t0     trim0  1k
 
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -28,7 +28,7 @@ Rinn    inns   inn    100
 * ten periods after the lead-in
 .csparam start={lead_in*period} first={(lead_in+1)*period} stop={(lead_in+10)*period}
 
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16 klu
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(outp) v(outn) v(vcm)

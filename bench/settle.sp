@@ -29,7 +29,7 @@ Rinn    inns   inn    100
 
 .csparam stop={(lead_in+4)*period+100n}
 
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -69,7 +69,7 @@ Xdut    vdd 0 inp inn outp outn vcm ibias clk trim5 trim4 trim3 trim2 trim1 trim
 Xwells  xdut.xsamp.xinp_well  xdut.xsamp.xinn_well  0  pirsh_wells
 Xwellsc xdut.xsamp.xinp.well  xdut.xsamp.xinn.well  0  pirsh_wells
 
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16 klu
 .control
 set num_threads=1
 set wr_singlescale

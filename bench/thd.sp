@@ -37,10 +37,10 @@ Rinn    inns   inn    100
 * tt and ff_cold with a time step too small 5 to 8 ns after a falling clk
 * edge, where the clock generator's hold gate switches. abstol 1e-10 and
 * vntol 1e-5 let it through, and reltol still sets every node above 10 mV.
-* chgtol 1e-15 lets the truncation-error test see the start of each edge
+* chgtol 1e-16 lets the truncation-error test see the start of each edge
 * that ends one of the clock generator's RC delays. At the default the time
 * step grows through the RC ramp and the run stops when the inverter snaps.
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -28,7 +28,7 @@ Rt0     tl     trim0  1k
 Rinp    vcmsrc inp    100
 Rinn    vcmsrc inn    100
 
-.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-15 klu
+.option method=gear reltol=1e-3 abstol=1e-10 vntol=1e-5 chgtol=1e-16 klu
 .control
 set num_threads=1
 set wr_singlescale

@@ -459,7 +459,9 @@ is not assembled: no layout of its own, LEF or LVS of the whole.
 holds four rows: the switched-well junctions, which the sign-off tool
 cannot carry in the extracted sampler and the benches carry instead
 (section 9); the clock generator, which the macro's benches take from its
-schematic because its extracted netlist stopped ngspice in three of them;
+schematic because the extracted netlist of its earlier circuit stopped
+ngspice in three of them and that of the repaired circuit has not been run
+there;
 the macro's assembly; and the two-input mode. The following were not run or
 are not modelled either, and are stated here so that no reader takes them
 as covered.

@@ -364,6 +364,13 @@ them is built yet, and each stands in the open list until its part lands.
        the input TG gates on the whole extracted macro, 0.08 ns or less at
        every corner, and each phase line is sized to its load.
      - That row in the macro's configuration. Not built.
+   * - 31
+     - Long-channel delay stages and weakly held NOR inputs threw clock
+       generator nodes 1.2 V beyond a rail and 4.85 V across a device.
+     - serious
+     - RC delays between minimum-length inverters, and 4 or 6 um NMOS
+       buffers.
+     - clkgen_rail_excursion and clkgen_device_voltage.
 
 6. Found sound
 ==============

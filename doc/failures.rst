@@ -382,13 +382,15 @@ With the repaired clock generator's schematic in the macro, the function,
 thd, power, trimrange and startup benches stopped at tt with a time step
 too small about 6 ns after a rising clk edge, while the sampler floats in
 the non-overlap gap. Each delay ends in a slow RC ramp that lets the time
-step grow to 0.8 ns before the next inverter snaps, and at the default
-charge tolerance of 1e-14 C the first 0.2 V of that edge on a few fF
-passes the truncation-error test unseen. Changing the delay stages moved
+step grow to 0.8 ns before the next inverter snaps. The first 0.2 V of that
+edge moves about 2 fC on its few fF, below the default charge tolerance of
+1e-14 C in the truncation-error test, which is the likely reason. Changing the delay stages moved
 the failure to another edge of the clock, and the default solver, a larger
 abstol or vntol, more Newton iterations and a 1 Tohm shunt did not help. A
 maximum step of 0.5 ns, reltol 1e-4, trtol 1, backward Euler and chgtol
-1e-16 or 1e-15 all let the power deck through. The transient benches now
-run at chgtol 1e-15, the cheapest of those. At tt, run seven at once on
-eight cores, function, thd, trimrange, startup, power, settle and plates
-then went through in 0.9 to 6.9 minutes each.
+1e-16 or 1e-15 all let the power deck through. At chgtol 1e-15 a whole CI
+run still stopped in the startup bench at ss_cold and in the cold drift run
+of one trim sample, both of which take steps of up to 10 ns, and a maximum
+step of 2 ns did not mend the startup run. The transient benches now run
+at chgtol 1e-16, which let both through and costs about a fifth more time
+than 1e-15 on the power, startup and thd decks.

@@ -221,9 +221,11 @@ core from 638 transistors to the 108 of the schematic and the sampler from
 246 to 32. Every bench of `signoff/pirsh.toml` simulates the core, the
 sampler and the bias from those netlists. The clock generator is simulated
 there from its schematic, which has no wire loads because LVS refuses
-them: with its extracted netlist, ngspice stopped with a time step too
-small a few ns after falling clk edges in the thd, startup and trim benches
-(design failure 30), and that stands in the open list.
+them. With the extracted netlist of its earlier circuit, ngspice stopped
+with a time step too small a few ns after falling clk edges in the thd,
+startup and trim benches (design failure 30). The repaired circuit's
+extracted netlist (design failure 32) has not been run in the macro's
+benches, and that stands in the open list.
 
 Magic's extraction rules for this kit give an n-well no capacitance to the
 substrate, so the extracted sampler lacks the junction of each input TG's
@@ -347,8 +349,8 @@ specification table is the same as that of the Results section.
 
 The transient benches solve with KLU, which took the thd run at ss_cold
 from 317 to 222 s on the extracted core alone, and run at abstol 1e-10,
-vntol 1e-5 and chgtol 1e-15 (design failures 27, 30 and 33). The model bench's block runs take
-4 to 5 minutes at each corner, and at tt its transistor THD run sets its
+vntol 1e-5 and chgtol 1e-16 (design failures 27, 30 and 33). The model
+bench's block runs take 4 to 5 minutes at each corner, and at tt its transistor THD run sets its
 7.5 minutes. That CI run passed every configuration, the macro and the four
 leaves, in 26.6 minutes on 8 cores (175 CPU-minutes), `make sim` on the
 fresh clone included, and no single run took 10 minutes or more. The CI
