@@ -37,8 +37,8 @@ standard cells are 1.2 V devices and every device here is sg13_hv on the
 transistor circuits inside their blocks (pirsh architecture, section 9).
 The trim code is static on pins.
 
-Figures in this datasheet come from the CI run of commit bbf4a8d on
-2026-12-21 (``.ci/run`` in a fresh clone of main with an empty HOME), unless
+Figures in this datasheet come from the CI run of commit 554b5d5 on
+2026-12-22 (``.ci/run`` in a fresh clone of main with an empty HOME), unless
 a figure names another run. Each says whether it comes from the extracted
 leaves, the schematic, the model or an estimate. "Extracted" means that
 pirsh_core, pirsh_sampler and pirsh_bias were simulated from their extracted
@@ -298,14 +298,14 @@ model or, where the table says so, from the transistors.
 
 .. include:: datasheet_model.rst
 
-The model's THD follows the transistors' within 1 dB at tt, ss_hot and
-ss_cold (0.40, 0.95 and 0.33 dB, the transistors' figures from the thd
-bench in the same run). At ff_cold it reads -97.9 dBc against -92.74 dBc.
-There the model's HD3 is close to the transistors' (-98.9 dBc), and the
-transistors' HD2, HD4, HD5 and HD6, between -98 and -106 dBc, which the
-model does not hold, set their THD (harmonics of the thd bench's record at
-ff_cold in that CI run, extracted core).
-The model's settling time is 5 to 17 % shorter than that of the
+The model's THD follows the transistors' within 1.5 dB at tt and ss_cold
+(1.48 and 0.24 dB, the transistors' figures from the thd bench in the same
+run). At ss_hot it reads -90.74 against -86.72 dBc and at ff_cold -100.04
+against -92.05 dBc. The transistors' records at those two corners hold HD3
+of -87.8 and -95.1 dBc and HD5 of -96.2 and -96.8 dBc (harmonics of the
+thd bench's records in that run, computed from them outside CI). Where the
+model's difference at these corners comes from was not traced.
+The model's settling time is 6 to 16 % shorter than that of the
 transistors' step run at the same corner. The model's step starts at vcm
 at the phi2 edge, while the transistors' hold starts with the kick of the
 bottom-plate short (pirsh architecture, section 5.2); whether that is the
@@ -445,7 +445,12 @@ below gives each cell's size and how it is matched.
 
 Each cell has no DRC error against the kit's KLayout deck and matches its
 schematic in LVS, each in its own configuration of kind analog in signoff/
-with one row on that block alone. The kit's antenna and density rules were
+with its own rows on that block alone. The clock generator's rows, at the
+four corners and at ff with 3.63 V and 85 C on its extracted netlist, hold
+the non-overlap gaps (3.69 to 6.33 ns against 3 to 8 ns), every node within
+0.5 V of the rails (at most 0.12 V) and every terminal pair of its
+transistors within 3.99 V, the 3.63 V top of the supply plus 10 % for
+switching edges (at most 3.75 V). The kit's antenna and density rules were
 not run by signoff. Magic's extraction gives an n-well no junction, so the
 benches hang each input TG's switched-well junction back on its net as the
 kit's n+ diode of the zero-bias capacitance that the kit's n-well figures
@@ -456,20 +461,21 @@ is not assembled: no layout of its own, LEF or LVS of the whole.
 ==============
 
 ``signoff/pending``, the project's list of what is not met or not built,
-holds four rows: the switched-well junctions, which the sign-off tool
+holds five rows: the switched-well junctions, which the sign-off tool
 cannot carry in the extracted sampler and the benches carry instead
 (section 9); the clock generator, which the macro's benches take from its
 schematic because the extracted netlist of its earlier circuit stopped
 ngspice in three of them and that of the repaired circuit has not been run
-there;
-the macro's assembly; and the two-input mode. The following were not run or
+there; the macro's assembly; the two-input mode; and the CI time, 36.3
+minutes on 8 cores against the 30 minutes that CI aims at. The following were not run or
 are not modelled either, and are stated here so that no reader takes them
 as covered.
 
 - The kit's antenna and density rules were not run on the leaves.
 - The clock generator in the macro's benches is its schematic without wire
   loads, so the clock rows of section 5 are schematic figures, and
-  ``signoff/pirsh_clkgen.toml`` holds its gaps on its extracted netlist.
+  ``signoff/pirsh_clkgen.toml`` holds its gaps, node excursions and device
+  voltages on its extracted netlist.
 - The corner crossings (``make crossings``) and the 100 us supply ramp
   (``make startup-slow``) were run on the schematic only, before the core
   was drawn. Their records are doc/crossings.rst and
@@ -480,4 +486,4 @@ as covered.
 - The model holds no term that differs between the two sides, so it
   misses the HD2 near -99 dBc and the static HD3 near -104 dBc that the
   transistors show at low input frequency (section 8.3). Its settling
-  time is shorter than the transistors' (5 to 17 %, section 8.2).
+  time is shorter than the transistors' (6 to 16 %, section 8.2).

@@ -372,8 +372,8 @@ sample-to-hold gap by 1.6 ns. The clkgen_block
 bench now saves every node and the expanded netlist and holds the excursion
 of every node and the voltage across every terminal pair, at the four
 corners and at ff with 3.63 V and 85 C. The extracted clock generator reads
-at most 0.12 V beyond a rail and 3.75 V across a device (signoff run of
-signoff/pirsh_clkgen.toml on the repaired tree).
+at most 0.12 V beyond a rail and 3.75 V across a device (its configuration
+in the CI run of commit 554b5d5).
 
 33. Macro transients stopped after the clock generator's repair
 ===============================================================

@@ -33,46 +33,47 @@ makes the sample, early and hold phases.
 ## Results
 
 The table below is signoff's specification table (`spec/table.md`) from the
-CI run of commit bbf4a8d on 2026-12-21 at 18:03, `.ci/run` in a fresh clone
-of main with an empty HOME, which ended with SIGNOFF PASS for the macro:
-every row is met at every corner and mismatch sample. The core, the sampler
-and the bias are simulated from their extracted layouts (Magic's netlists,
-parallel fingers merged), and the clock generator from its schematic, which
-has no wire loads; the open list says why. signoff's Status column says "on
-the schematic" for every row because of that one leaf, and the last column,
-added here, names the netlists that decide each row. The noise rows are
-estimates from .noise in the static hold phase plus the sampled kT/C of the
-capacitor values, because ngspice has no periodic noise analysis. The two
-model rows come from the model bench: the model's THD at every corner, from
-the parameters of that corner's block runs, and at tt its distance from the
-transistors' THD on the same record. The rows below the stretch rows are
-the project's own rows for the cases of the design review and the model.
+CI run of commit 554b5d5 on 2026-12-22 at 07:12, `.ci/run` in a fresh clone
+of main with an empty HOME, which ended with SIGNOFF PASS for the macro and
+for each of the four leaves: every row is met at every corner and mismatch
+sample. The core, the sampler and the bias are simulated from their
+extracted layouts (Magic's netlists, parallel fingers merged), and the
+clock generator from its schematic, which has no wire loads; the open list
+says why. signoff's Status column says "on the schematic" for every row
+because of that one leaf, and the last column, added here, names the
+netlists that decide each row. The noise rows are estimates from .noise in
+the static hold phase plus the sampled kT/C of the capacitor values,
+because ngspice has no periodic noise analysis. The two model rows come
+from the model bench: the model's THD at every corner, from the parameters
+of that corner's block runs, and at tt its distance from the transistors'
+THD on the same record. The rows below the stretch rows are the project's
+own rows for the cases of the design review and the model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -86.04 | dBc | ss_hot | -95.01 | -86.04 | met on the schematic | extracted leaves |
-| settling of a full-scale step to 0.025 % of the step, relative to the final held value, from the start of the hold phase | at most 200 | 107.85 | ns | ss_hot | 78.25 | 107.85 | met on the schematic | extracted leaves |
+| THD, 3.6 Vpp differential, tone at bin 31 of a 64-point coherent record at 2 MS/s, extracted core | at most -72 | -86.12 | dBc | ss_cold | -92.31 | -86.12 | met on the schematic | extracted leaves |
+| settling of a full-scale step to 0.025 % of the step, relative to the final held value, from the start of the hold phase | at most 200 | 107.99 | ns | ss_hot | 78.5 | 107.99 | met on the schematic | extracted leaves |
 | phase margin of the differential loop in the hold phase, 4 pF load per side | at least 60 | 72.92 | deg | ss_cold | 72.92 | 75.17 | met | extracted leaves |
 | phase margin of the common-mode feedback loop in the hold phase | at least 55 | 79.52 | deg | ff_cold | 79.52 | 81.85 | met | extracted leaves |
-| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3292 | mV | tt sample 4 | 0.0157 | 0.3292 | met on the schematic | extracted leaves |
+| magnitude of the differential output offset after the production trim, 27 C, every mismatch sample | at most 0.6 | 0.3096 | mV | tt sample 4 | 0.0058 | 0.3096 | met on the schematic | extracted leaves |
 | output offset change from trim code 32 to code 63 | at least 15 | 17.952 | mV | ff_cold | 17.952 | 21.066 | met on the schematic | extracted leaves |
 | output offset change from trim code 32 to code 0, as a magnitude | at least 15 | 18.53 | mV | ff_cold | 18.53 | 21.745 | met on the schematic | extracted leaves |
 | differential output noise in rms, estimate from .noise plus sampled kT/C, 85 C | at most 150 | 142.6 | uV | ff_cold temp=85 | 128.34 | 142.6 | met | estimate on the extracted leaves |
-| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.8512 | mW | tt | 2.8512 | 2.8512 | met on the schematic | extracted leaves |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 1.2532 | mV | tt | 1.2532 | 1.2532 | met on the schematic | extracted leaves |
-| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 1.4223 | mV | ff_cold | 1.1174 | 1.4223 | met on the schematic | extracted leaves |
+| average power from vdd while converting a full-scale tone at 2 MS/s | at most 3 | 2.8784 | mW | tt | 2.8784 | 2.8784 | met on the schematic | extracted leaves |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 1.2553 | mV | tt | 1.2553 | 1.2553 | met on the schematic | extracted leaves |
+| worst held-sample error of the whole macro over eight levels across full scale, 0.25 % of 3.6 V | at most 9 | 1.4336 | mV | ff_cold | 1.1252 | 1.4336 | met on the schematic | extracted leaves |
 | time from the supply ramp reaching 90 % until every held output common mode stays within 5 mV of vcm | at most 10 | 5.1 | us | ss_hot | 3.6 | 5.1 | met on the schematic | extracted leaves |
-| magnitude of model THD minus transistor THD on the same 64-point record | at most 3 | 0.62 | dB | tt | 0.62 | 0.62 | met on the schematic | model against the extracted leaves |
-| THD at the typical corner | at most -80 | -93.17 | dBc | tt | -93.17 | -93.17 | met on the schematic (stretch) | extracted leaves |
-| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 0.3072 | mV | tt sample 2 | 0.0045 | 0.3072 | met on the schematic (stretch) | extracted leaves |
-| output CM error at the first measured sample after the lead-in | at most 5 | 2.385 | mV | ff_cold | 1.426 | 2.385 | met on the schematic | extracted leaves |
-| output CM error at the first sample of the THD record | at most 5 | 2.662 | mV | ff_cold | 0.833 | 2.662 | met on the schematic | extracted leaves |
-| output CM error at the first measured full-scale hold | at most 5 | 2.689 | mV | ff_cold | 0.814 | 2.689 | met on the schematic | extracted leaves |
-| output CM error at the first held sample of the trim-range run | at most 5 | 2.418 | mV | ff_cold | 1.123 | 2.418 | met on the schematic | extracted leaves |
-| output CM error at the first held sample of the power run | at most 5 | 1.7057 | mV | tt | 1.7057 | 1.7057 | met on the schematic | extracted leaves |
-| output CM error at the first held sample of each part's first trim session | at most 5 | 3.913 | mV | tt sample 7 | 0.021 | 3.913 | met on the schematic | extracted leaves |
+| magnitude of model THD minus transistor THD on the same 64-point record | at most 3 | 1.48 | dB | tt | 1.48 | 1.48 | met on the schematic | model against the extracted leaves |
+| THD at the typical corner | at most -80 | -92.31 | dBc | tt | -92.31 | -92.31 | met on the schematic (stretch) | extracted leaves |
+| change of the trimmed output offset from -20 C to 85 C, trim code held | at most 2 | 0.3149 | mV | tt sample 13 | 0.0051 | 0.3149 | met on the schematic (stretch) | extracted leaves |
+| output CM error at the first measured sample after the lead-in | at most 5 | 2.203 | mV | ff_cold | 1.416 | 2.203 | met on the schematic | extracted leaves |
+| output CM error at the first sample of the THD record | at most 5 | 2.489 | mV | ff_cold | 0.827 | 2.489 | met on the schematic | extracted leaves |
+| output CM error at the first measured full-scale hold | at most 5 | 2.536 | mV | ff_cold | 0.804 | 2.536 | met on the schematic | extracted leaves |
+| output CM error at the first held sample of the trim-range run | at most 5 | 2.214 | mV | ff_cold | 1.108 | 2.214 | met on the schematic | extracted leaves |
+| output CM error at the first held sample of the power run | at most 5 | 1.6358 | mV | tt | 1.6358 | 1.6358 | met on the schematic | extracted leaves |
+| output CM error at the first held sample of each part's first trim session | at most 5 | 3.631 | mV | tt sample 7 | 0.004 | 3.631 | met on the schematic | extracted leaves |
 | output CM error of the static hold phase, which the CM loop's DC gain sets | at least -5, at most 5 | 0.1523 | mV | tt | -0.036759 | 0.1523 | met | extracted leaves |
-| numerical floor of the THD record, its largest bin that holds no harmonic of orders 2 to 9 | at most -95 | -98.57 | dBc | ss_cold | -102 | -98.57 | met on the schematic | extracted leaves |
+| numerical floor of the THD record, its largest bin that holds no harmonic of orders 2 to 9 | at most -95 | -102.18 | dBc | ss_hot | -108.47 | -102.18 | met on the schematic | extracted leaves |
 | OTA share of the output noise, .noise of the static hold phase integrated from 1 kHz to 10 GHz, 85 C | at most 130 | 119.08 | uV | ff_cold temp=85 | 107.16 | 119.08 | met | estimate on the extracted leaves |
 | flicker noise of the core's and the bias cell's devices from 0.05 Hz to 1 kHz, .noise of the static hold phase, 85 C, included in the noise row | at most 40 | 12.222 | uV | ss_hot temp=85 | 11.337 | 12.222 | met | estimate on the extracted leaves |
 | low-frequency phase of the CM loop gain, near 0 for negative feedback | at least -45, at most 45 | -3.15 | deg | ff_cold | -3.15 | -2.46 | met | extracted leaves |
@@ -83,15 +84,15 @@ the project's own rows for the cases of the design review and the model.
 | THD of the model's 64-point record of the thd bench's tone, noise off, from the block runs of the same corner | at most -72 | -86.36 | dBc | ss_cold | -100.04 | -86.36 | met on the schematic | model |
 | input TG Ron change over 0.59 V to 2.39 V | at most 8 | 3.2043 | ohm | ss_cold | 3.2043 | 3.2043 | met | extracted leaves |
 | largest distance of the net that carries the TG's well junction from the input over the sweep, phi1e high; a junction on a lone node would read the whole input level | at most 10 | 0.00043963 | mV | ss_hot | 2.6578e-05 | 0.00043963 | met | extracted leaves |
-| phi1e falls this long before phi1 | at least 2, at most 4 | 2.1329 | ns | ff_cold | 2.1329 | 3.4776 | met on the schematic | extracted leaves |
-| non-overlap from phi1 falling to phi2 rising | at least 3, at most 8 | 3.564 | ns | ff_cold | 3.564 | 6.7019 | met on the schematic | extracted leaves |
-| non-overlap from phi2 falling to phi1 rising | at least 3, at most 8 | 3.4397 | ns | ff_cold | 3.4397 | 6.7468 | met on the schematic | extracted leaves |
-| clk falling to phi2 rising, both at half of vdd | at most 16 | 11.331 | ns | ss_hot | 6.4306 | 11.331 | met on the schematic | extracted leaves |
-| phi2 falls this long after clk rises, where the SAR samples | at least 1.5 | 2.0931 | ns | ff_cold | 2.0931 | 3.815 | met on the schematic | extracted leaves |
-| worst 10-90 % edge at the switch gates | at most 1 | 0.60758 | ns | ss_hot | 0.28823 | 0.60758 | met on the schematic | extracted leaves |
-| held differential output error at code 32 after the supply ramp, +0.9 V input, within the bound of the function row; codes 0 and 63 carry their own trim offset of about 20 mV and are printed only | at most 9 | 0.315 | mV | ff_cold | 0.085 | 0.315 | met on the schematic | extracted leaves |
-| supply current over the last clock period after the ramp at each code, from 75 % of the least to 125 % of the greatest quiescent current of the corners (812 to 866 uA on the schematic), which a bias stuck at zero misses | at least 609, at most 1083 | 815.8 | uA | ss_cold | 815.8 | 870.3 | met on the schematic | extracted leaves |
-| least distance of either Cs bottom plate inside the rails, from the fall of phi1e to the end of the hold, full-scale input of each sign | at least 0 | 262.12 | mV | ss_cold | 262.12 | 473.73 | met on the schematic | extracted leaves |
+| phi1e falls this long before phi1 | at least 2, at most 4 | 2.209 | ns | ff_cold | 2.209 | 3.5293 | met on the schematic | extracted leaves |
+| non-overlap from phi1 falling to phi2 rising | at least 3, at most 8 | 4.165 | ns | ff_cold | 4.165 | 6.4383 | met on the schematic | extracted leaves |
+| non-overlap from phi2 falling to phi1 rising | at least 3, at most 8 | 3.6688 | ns | ff_cold | 3.6688 | 5.844 | met on the schematic | extracted leaves |
+| clk falling to phi2 rising, both at half of vdd | at most 16 | 11.006 | ns | ss_hot | 7.0328 | 11.006 | met on the schematic | extracted leaves |
+| phi2 falls this long after clk rises, where the SAR samples | at least 1.5 | 2.0197 | ns | ff_cold | 2.0197 | 3.2217 | met on the schematic | extracted leaves |
+| worst 10-90 % edge at the switch gates | at most 1 | 0.60272 | ns | ss_hot | 0.28444 | 0.60272 | met on the schematic | extracted leaves |
+| held differential output error at code 32 after the supply ramp, +0.9 V input, within the bound of the function row; codes 0 and 63 carry their own trim offset of about 20 mV and are printed only | at most 9 | 0.309 | mV | ff_cold | 0.09 | 0.309 | met on the schematic | extracted leaves |
+| supply current over the last clock period after the ramp at each code, from 75 % of the least to 125 % of the greatest quiescent current of the corners (812 to 866 uA on the schematic), which a bias stuck at zero misses | at least 609, at most 1083 | 880.53 | uA | ff_cold | 823.05 | 880.53 | met on the schematic | extracted leaves |
+| least distance of either Cs bottom plate inside the rails, from the fall of phi1e to the end of the hold, full-scale input of each sign | at least 0 | 261.25 | mV | ss_cold | 261.25 | 471.2 | met on the schematic | extracted leaves |
 
 Corners are tt (3.3 V, 27 C), ss_hot (2.97 V, 85 C), ss_cold (2.97 V,
 -20 C) and ff_cold (3.63 V, -20 C). Offset, drift and the trim rows use 20
@@ -105,66 +106,60 @@ each is quoted as the circuit's.
 
 | Corner | THD | Floor | THD above floor | Quoted as the circuit's |
 |---|---|---|---|---|
-| tt | -93.17 dBc | -101.68 dBc | 8.5 dB | yes |
-| ss_hot | -86.04 dBc | -101.07 dBc | 15.0 dB | yes |
-| ss_cold | -87.10 dBc | -98.57 dBc | 11.5 dB | yes |
-| ff_cold | -95.01 dBc | -102.00 dBc | 7.0 dB | yes |
+| tt | -92.31 dBc | -108.47 dBc | 16.2 dB | yes |
+| ss_hot | -86.72 dBc | -102.18 dBc | 15.5 dB | yes |
+| ss_cold | -86.12 dBc | -106.92 dBc | 20.8 dB | yes |
+| ff_cold | -92.05 dBc | -103.43 dBc | 11.4 dB | yes |
 
 ### The drawn leaves alone
 
 Each leaf has its own configuration of kind analog, with DRC, LVS and the
-rows below on its extracted netlist. In the same CI run the bias and the
-clock generator ended with SIGNOFF PASS, and the core's configuration failed
-its own bench, core_stb, which still injected at the break that the stb
-bench had moved (mended in the next commit, 3c0d929). make stops at the
-first configuration that fails, so the sampler's was not reached. Both were
-then run alone with `signoff run` on the tree of 3c0d929 and ended with
-SIGNOFF PASS, the sampler's planted fault caught, and the core's and the
-sampler's figures below come from those runs.
+rows below on its extracted netlist. In the same CI run each ended with
+SIGNOFF PASS, and the planted faults of the core and the sampler were
+caught. The clock generator's rows run at the four corners and at ff with
+3.63 V and 85 C.
 
 | Cell | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
 | pirsh_core | phase margin of the differential loop in hold, the core alone with Cs, Cf and 4 pF per side | at least 60 | 74.79 | deg | ss_cold | 74.79 | 76.59 | met |
 | pirsh_core | phase margin of the common-mode loop in hold, the core alone with Cs, Cf and 4 pF per side | at least 55 | 80.19 | deg | ff_cold | 80.19 | 82.45 | met |
 | pirsh_sampler | input TG Ron change over 0.59 V to 2.39 V, the sampler alone | at most 8 | 3.2043 | ohm | ss_cold | 3.2043 | 3.2043 | met |
-| pirsh_clkgen | non-overlap gaps between phi1 and phi2 at half of vdd, the clock generator alone into its switch loads | at least 3, at most 8 | 3.508 | ns | ff_cold | 3.508 | 7.0101 | met |
+| pirsh_clkgen | non-overlap gaps between phi1 and phi2 at half of vdd, the clock generator alone into its switch loads | at least 3, at most 8 | 3.6875 | ns | ff_cold | 3.6875 | 6.3277 | met |
+| pirsh_clkgen | greatest excursion of any node of the clock generator beyond vdd or below vss, from 50 ns to the end, the clock generator alone into its switch loads | at most 0.5 | 0.1181 | V | ff_hot | 0.0795 | 0.1181 | met |
+| pirsh_clkgen | largest voltage across any terminal pair of any transistor of the clock generator, from 50 ns to the end, the clock generator alone into its switch loads | at most 3.99 | 3.7481 | V | ff_hot | 3.0495 | 3.7481 | met |
 | pirsh_bias | each branch output current with 10 uA into ibias, outputs at 1.2 V and at vdd - 0.8 V, the bias alone | at least 9.5, at most 10.5 | 10.345 | uA | ff_cold | 10.139 | 10.345 | met |
 | pirsh_bias | each branch output current as above with the kit's device mismatch, every sample at tt | at least 9.5, at most 10.5 | 10.37 | uA | tt sample 12 | 10.045 | 10.37 | met |
 
-### Drawn leaves against their schematics
+### Repaired clock generator against the earlier one
 
 THD and settling are met at every corner. The table compares them with the
-CI run of commit 9837c58, the same circuits with the core extracted and the
-sampler, the clock generator and the bias from their schematics with
-estimated wire loads and a 200 fF stand-in for each switched-well junction.
+CI run of commit bbf4a8d, the same leaves with the earlier clock generator,
+whose delay stages drove its own nodes past the rails (design failure 32).
+Between the two runs the transient benches also went from the default
+charge tolerance to chgtol 1e-16 (design failure 33), and no run separates
+the two changes.
 
-| Corner | THD, schematic leaves | THD, extracted leaves | Margin to -72 dBc | Settling, schematic leaves | Settling, extracted leaves | Margin to 200 ns |
+| Corner | THD, earlier clock generator | THD, repaired | Margin to -72 dBc | Settling, earlier | Settling, repaired | Margin to 200 ns |
 |---|---|---|---|---|---|---|
-| tt | -92.07 dBc | -93.17 dBc | 21.2 dB | 91.5 ns | 91.8 ns | 108.2 ns |
-| ss_hot | -90.23 dBc | -86.04 dBc | 14.0 dB | 107.3 ns | 107.8 ns | 92.2 ns |
-| ss_cold | -85.22 dBc | -87.10 dBc | 15.1 dB | 97.0 ns | 97.4 ns | 102.6 ns |
-| ff_cold | -92.74 dBc | -95.01 dBc | 23.0 dB | 78.1 ns | 78.2 ns | 121.8 ns |
+| tt | -93.17 dBc | -92.31 dBc | 20.3 dB | 91.8 ns | 92.0 ns | 108.0 ns |
+| ss_hot | -86.04 dBc | -86.72 dBc | 14.7 dB | 107.8 ns | 108.0 ns | 92.0 ns |
+| ss_cold | -87.10 dBc | -86.12 dBc | 14.1 dB | 97.4 ns | 97.7 ns | 102.3 ns |
+| ff_cold | -95.01 dBc | -92.05 dBc | 20.1 dB | 78.2 ns | 78.5 ns | 121.5 ns |
 
-The worst THD moved from ss_cold to ss_hot, where it fell by 4.2 dB to
--86.04 dBc, while ss_cold gained 1.9 dB. The other figures that moved by
-more than 5 % between the two runs are these. The held-sample error of the
-function row rose from 0.34 to 1.25 mV at tt (1.42 mV at ff_cold) against
-9 mV. The extracted sampler couples each summing node to its Cs bottom
-plate by 12.7 fF and to its Cf plate by 10.7 fF, which moves the gain
-Cs/Cf by about 0.05 %, 0.9 mV at full scale. The model's distance from the
-transistors' THD at tt rose from 0.40 to 0.62 dB against 3 dB. The output
-CM errors of the transient benches fell by 13 to 24 % (3.1 to 2.4 mV at
-ff_cold in the function run), and that of the first trim session rose from
-3.2 to 3.9 mV at its worst sample against 5 mV. The low-frequency phase of
-the differential loop gain moved from -25.2 to -2.7 deg, because the stb
-bench now opens that loop at the input pair's gates (design review finding
-23), and that of the CM loop from -1.9 to -3.2 deg. The trimmed offset fell
-from 0.355 to 0.329 mV, the start-up level error from 0.342 to 0.315 mV,
-and the worst switch edge rose from 0.50 to 0.61 ns against 1 ns, with the
-extracted sampler's gates and wiring on the phases. The bottom-plate margin
-at ss_cold rose from 230 to 262 mV. The worst figures of noise, power, the
-phase margins, the trim reach, the gain rows and the other clock rows moved
-by less than 5 %.
+The worst THD moved from ss_hot to ss_cold, 0.08 dB lower, and the largest
+change is at ff_cold, 3.0 dB higher. HD3 still sets the THD at every corner
+(-86.4 to -95.1 dBc, computed outside CI from the records of this run). Every THD record's
+floor fell, by 1.1 to 8.4 dB. The other figures that moved by more than 5 %
+between the two runs are these. The model's distance from the transistors'
+THD at tt rose from 0.62 to 1.48 dB against 3 dB, because the transistors'
+THD moved and the model's did not (-93.79 dBc in both). The smallest
+sample-to-hold gap rose from 3.56 to 4.17 ns and the smallest hold-to-sample
+gap from 3.44 to 3.67 ns, both at ff_cold. The output CM errors of the
+transient benches fell by 4 to 9 %, the trimmed offset from 0.329 to
+0.310 mV and the CM error of the first trim session from 3.91 to 3.63 mV.
+Power rose by 0.027 mW to 2.878 mW against 3 mW. The worst figures of
+noise, the phase margins, the trim reach, the gain rows, the start-up rows
+and the other clock rows moved by less than 5 %.
 
 ## Layout
 
@@ -259,7 +254,7 @@ trimmed offset from the DAC's bit weights, and the OTA's hold noise. The
 model bench (`bench/model_run.py`) fits its parameters at every corner from
 block runs of that corner and, at tt, runs the thd bench's deck on the
 transistors beside them for the row model_thd. In the CI run of the Results section the model's
-THD at tt, -93.79 dBc, is 0.62 dB from the transistors' -93.17 dBc, against
+THD at tt, -93.79 dBc, is 1.48 dB from the transistors' -92.31 dBc, against
 the row's 3 dB; both have the core, the sampler and the bias extracted. Its THD term is the delay of the whole input path against
 level. THD runs with the tone at bin 3 and with the input TG twice as wide
 showed that this delay sets the THD at tt and ss_cold, and that it comes
@@ -327,33 +322,38 @@ a newcomer would, and then runs `make check`.
 
 ## Cost of the benches
 
-The cost of each bench was read from the run folders of the CI run of
-commit b59b0b7 (the time from each deck's start to its log's last write),
-with all eight cores busy, so a bench alone runs somewhat faster. Its
-specification table is the same as that of the Results section.
+The cost of each bench was read from the run folders of the CI run of the
+Results section, commit 554b5d5 (the time from each deck's start to its
+log's last write), with all eight cores busy, so a bench alone runs
+somewhat faster.
 
 | Bench | Runs | Longest run | Total | Time-out |
 |---|---|---|---|---|
-| trim | 20 samples at tt | 3.7 min | 59.1 min | 10 min |
-| model | 4 corners | 7.5 min (tt) | 20.1 min | 20 min |
-| thd | 4 corners | 8.9 min (ff_cold) | 33.4 min | 20 min |
-| startup | 4 corners, 3 codes each | 6.3 min (tt) | 24.5 min | 25 min |
-| settle | 4 corners | 1.9 min | 7.5 min | 8 min |
-| function | 4 corners | 1.6 min | 6.0 min | 8 min |
-| swing | 4 corners | 1.6 min | 5.1 min | 5 min |
-| trimrange | 4 corners | 1.2 min | 4.5 min | 8 min |
-| plates | 4 corners | 1.1 min | 4.4 min | 6 min |
+| trim | 20 samples at tt | 5.4 min | 79.2 min | 12 min |
+| thd | 4 corners | 12.0 min (ss_cold) | 47.4 min | 25 min |
+| startup | 4 corners, 3 codes each | 12.2 min (ss_cold) | 47.3 min | 25 min |
+| model | 4 corners | 12.8 min (tt) | 29.1 min | 30 min |
+| function | 4 corners, and tt once more in `make sim` | 3.2 min (ff_cold) | 11.0 min | 8 min |
+| settle | 4 corners | 2.3 min | 8.6 min | 8 min |
+| swing | 4 corners | 1.9 min | 5.8 min | 5 min |
+| plates | 4 corners | 1.4 min | 5.5 min | 6 min |
+| trimrange | 4 corners | 1.3 min | 4.8 min | 8 min |
 | clkgen | 4 corners | 0.7 min | 2.7 min | 5 min |
-| power | tt | 1.8 min | 1.8 min | 8 min |
-| stb, noise, ron | 4 corners each | 0.8 min | 3.3 min | 5 min |
+| power | tt | 2.5 min | 2.5 min | 8 min |
+| stb, noise, ron | 4 corners each | 0.6 min | 3.2 min | 5 min |
+| the leaves' own benches | 34 runs | 0.4 min | 3.1 min | 5 min (clock generator), 30 min (signoff's default, the rest) |
 
 The transient benches solve with KLU, which took the thd run at ss_cold
 from 317 to 222 s on the extracted core alone, and run at abstol 1e-10,
 vntol 1e-5 and chgtol 1e-16 (design failures 27, 30 and 33). The model
-bench's block runs take 4 to 5 minutes at each corner, and at tt its transistor THD run sets its
-7.5 minutes. That CI run passed every configuration, the macro and the four
-leaves, in 26.6 minutes on 8 cores (175 CPU-minutes), `make sim` on the
-fresh clone included, and no single run took 10 minutes or more. The CI
-run of commit bbf4a8d, whose tables the Results section shows, took 28.6
-minutes up to the core's configuration, where it stopped (see the drawn
-leaves alone).
+bench's block runs take 4 to 5 minutes at each corner, and at tt its
+transistor THD run sets its 12.8 minutes. That CI run passed every
+configuration, the macro and the four leaves, in 36.3 minutes on 8 cores
+(250 CPU-minutes of benches), `make sim` on the fresh clone included. It
+misses the 30 minutes that CI aims at, and the thd run at ss_cold, the
+startup run at ss_cold and the model run at tt each took over 10 minutes.
+The CI run of commit 895a534, at chgtol 1e-15, took 198 CPU-minutes for
+the macro's configuration, two of its runs stopping early, so the step to
+1e-16 accounts for most of the rise from the 175 CPU-minutes of the CI run
+of commit b59b0b7. A machine with two cores would need more than the 120
+minutes that CI allows. This stands in the open list.
